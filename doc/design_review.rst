@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the requirements and the plan alone, with hand calculations and short phase-by-phase models. Each finding below has its failing case, the fix that was taken into the design, and the test or run that covers it. Findings DR1 to DR11 come from that review. R1 and R2 are cases from a second reading of the plan, and D1 and D2 were found while the first cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - A bootstrap diode straight from the battery to the gate of M4, which is held at 0 V while M4 is off, draws 2 to 27 mA in idle and when disabled.
+     - The bootstrap capacitor sits between its own node ``boot`` and ``lout`` and is only topped up through diode_pd2nw_11v0. A floating latch and inverter between ``boot`` and ``lout`` drive the gate of M4, set and cleared through cascoded pull-downs. Nothing pulls ``boot`` to ground.
+     - ``disabled``, ``idle`` and ``fire`` (energy) benches. ``stress`` holds the diode's reverse voltage to its rating.
+   * - DR2
+     - high
+     - Strobes 25 clocks apart with a two-clock synchroniser were refused on every second pulse, because ``ready`` came back 25 clocks after the synchronised edge.
+     - Strobes are judged at the synchronised edge, and ``ready`` returns 24 clocks after it at code 6 (see R2).
+     - ``fire`` bench (``function_tt``, ``function``). The logic testbench is not built yet and is listed in ``signoff/pending``.
+   * - DR3
+     - high
+     - With the battery present and vdd absent, cross-coupled level shifters settle at random and can hold M1 and M3 on, over 100 mA through the inductor.
+     - Each ``level_up`` has a weak PMOS from the battery, gated by vdd, that forces its output low whenever vdd is absent. Every shifter input is low in idle, so this device draws nothing then. The clear line of M4's latch comes from a shifter's complement output, so M4 is held off too.
+     - ``power_up`` bench, rows ``power_up_current`` and ``power_up_inductor``.
+   * - DR4
+     - medium
+     - With M2 and M3 both on during settle the inductor is shorted and 1.2 to 1.8 mA is carried into the next pulse.
+     - M2 is on only during transfer. After the release ``lin`` floats on the body diodes.
+     - ``fire`` prints the inductor current at the start of each charge. ``stress`` takes its maxima over all five pulses.
+   * - DR5
+     - medium
+     - M4 turned off with 13 to 14 mA of reversed current before M3 turned on, which dragged ``lout`` a diode below ground on every pulse.
+     - The sequencer turns M3 on one clock before it releases M4 (make-before-break). The deep n-well junction of the floating wells is in the schematic, so the injection shows in simulation.
+     - ``stress`` prints the time and charge below -0.3 V on ``lout`` and ``tx``.
+   * - DR6
+     - medium
+     - Through the diode the gate of M4 reaches only vbat - 0.9 to 1.0 V, about 2.0 V at ss_cold after charge sharing, so M4 at the planned width misses 3.5 ohm.
+     - M4 is 1600 um wide (2.1 ohm at 2.0 V of gate drive, ss_cold), and the bootstrap capacitor is 18 pF, six times its gate.
+     - ``peak`` row at every corner. ``fire`` prints the gate-source voltage of M4 at the top of the calibrated pulse.
+   * - DR7
+     - medium
+     - The series inductor model understates the charge current for voltage stress.
+     - ``stress`` uses the low-loss model (85 mohm in series, 7.59 kohm across) with 96 pF.
+     - ``vds_max``, ``vgs_max`` and ``ratings`` rows.
+   * - DR8
+     - medium
+     - Kind models runs no DRC, LVS or extraction, so a drawn switch core would never be judged.
+     - The drawn core will get its ``layout`` key and a configuration of kind analog.
+     - Not built yet. Listed in ``signoff/pending`` as ``switch_core_layout``.
+   * - DR9
+     - medium
+     - About 21 whole-circuit runs and planted faults aimed at three-corner rows push CI past 30 minutes.
+     - A fire run is kept near 4 minutes of one core, and faults will aim at ``function_tt``.
+     - ``.ci/run`` prints its wall time. Faults are not built yet and are listed in ``signoff/pending``.
+   * - DR10
+     - low
+     - The sequencer draws nothing in d_cosim, so the energy figure leaves out the logic.
+     - The flow's power report will give the logic's energy a pulse, stated beside the simulated figure.
+     - Not built yet (``flow`` in ``signoff/pending``).
+   * - DR11
+     - low
+     - The energy window ended at a sixth strobe that is never sent.
+     - The window is 25 clocks from the fifth strobe.
+     - ``tests/test_fire.py``.
+   * - R1
+     - high
+     - The sequencer had no reset, and enable acts only after the pulse in progress. Flops that power up in charge could charge for 15 clocks (about 15 V on ``tx``), or hold M1 and M3 on with the clock stopped.
+     - An asynchronous active-low reset pin ``rst_n`` forces idle with M1, M2 and M4 off. The RTL has no initial values. The benches hold ``rst_n`` low until vdd is up.
+     - ``power_up`` holds reset through the vdd ramp. A start from random flop states needs the logic reset test, which is not built yet (``logic`` in ``signoff/pending``).
+   * - R2
+     - medium
+     - ``ready`` at clock 22 accepted a strobe with no settle time, leaving up to 1.3 mA more in the inductor and moving the best trim by up to 8 ns.
+     - Two settle clocks are part of the pulse, so ``ready`` and acceptance come at clock 24 at code 6.
+     - ``fire`` and ``stress`` fire 25 clocks apart, one clock above the shortest accepted spacing.
+   * - D1
+     - medium
+     - The set pull-down of M4's floating latch, if held during transfer, drags its node toward ground while ``lout`` is near 7 V and breaks the floating gates.
+     - Set is a one-clock pulse two clocks before transfer. Clear is active only while ``lout`` is grounded (outside ``m4_keep``).
+     - ``stress`` (``vgs_max`` and ``ratings``).
+   * - D2
+     - low
+     - A level shifter that is forced low without vdd draws current while its input is high, and M3 and the sample switch are on in idle.
+     - The sequencer drives M3 as ``m3_off`` and the reference as ``ref_hold``, so every shifter input is low in idle and when disabled.
+     - ``idle`` and ``disabled`` benches.

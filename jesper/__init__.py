@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """An input is missing or unusable, so no figure may be printed."""

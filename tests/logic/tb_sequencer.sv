@@ -1,0 +1,326 @@
+`timescale 1ns/1ps
+
+module tb_sequencer;
+    localparam real T = 20.0;
+
+    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0;
+    logic [2:0] code = 3'd6;
+    wire        m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe;
+    wire        ref_en, ref_hold, ready, calibrated;
+    wire [1:0]  dsel;
+    wire [3:0]  trim;
+
+    sequencer dut (
+        .clk, .rst_n, .enable, .fire, .code, .cmp,
+        .m1, .m1_rec, .dsel, .m2, .m3_off, .m4_set, .m4_keep, .strobe,
+        .ref_en, .ref_hold, .ready, .calibrated, .trim
+    );
+
+    always #(T/2) clk = ~clk;           // rising edges at 10, 30, 50 ... ns
+
+    integer n_pass = 0, n_fail = 0;
+    task automatic check(input bit ok, input string what);
+        if (ok) n_pass++;
+        else begin
+            n_fail++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    function automatic int clampk(input logic [2:0] c);
+        return (c < 2) ? 2 : (c > 6) ? 6 : int'(c);
+    endfunction
+
+    function automatic int trim_ns(input logic [3:0] t);
+        return 40*t[3] + 20*t[2] + 10*t[1] + 5*t[0];
+    endfunction
+
+    // Comparator model: the best trim is tstar ns; cmp = 1 (recycle too short)
+    // when the trim in force is larger than that.
+    real tstar = 37.0;
+    always @* cmp = (real'(trim_ns(trim)) > tstar);
+
+    // ------------------------------------------------------------------
+    // Monitor: reference model of the phase table, checked at every clock.
+    // ------------------------------------------------------------------
+    integer     n = -1;                 // clock number in the pulse, -1 idle
+    integer     kk;                     // code of the pulse
+    logic [3:0] tif;                    // trim in force
+    integer     pulses = 0;             // pulses started
+    realtime    t_edge0;                // time of the last edge 0
+    logic [3:0] trims[$];               // trim in force of each pulse
+    bit         expect_ready_back = 1'b1;
+
+    task automatic model(input integer i, input integer k, input logic [3:0] t,
+                         output logic [6:0] o);
+        integer R;
+        R = k - 2*t[3] - t[2] - 1;
+        if (R < 0) R = 0;
+        o[6] = (i < k) || (i >= k+9 && i < k+9+R);   // m1
+        o[5] = (i >= k+9 && i < k+9+R);               // m1_rec
+        o[4] = (i >= k && i <= k+8);                  // m2
+        o[3] = (i >= k && i <= k+8);                  // m3_off
+        o[2] = (i == k-2);                            // m4_set
+        o[1] = (i >= k-2 && i <= k+9);                // m4_keep
+        o[0] = (i == 2*k+9);                          // strobe
+    endtask
+
+    always @(posedge clk) begin : monitor
+        logic [6:0] exp_o, got;
+        #1;
+        if (rst_n) begin
+            got = {m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe};
+            if (n < 0 && ref_hold) begin
+                n = 0;
+                kk = clampk(code);
+                tif = trim;
+                pulses++;
+                t_edge0 = $realtime - 1;
+                trims.push_back(trim);
+                check(!ready, "ready drops at edge 0");
+            end else if (n >= 0) begin
+                n++;
+            end
+            if (n >= 0 && n == 2*kk + 11) begin
+                check(!ref_hold, "ref_hold falls at edge 2k+11");
+                check(got == 7'd0, "outputs idle after the pulse");
+                if (expect_ready_back)
+                    check(ready, "ready returns at edge 2k+11");
+                n = -1;
+            end else if (n >= 0) begin
+                model(n, kk, tif, exp_o);
+                if (got !== exp_o)
+                    $display("  clock %0d k=%0d trim=%b: got %b expected %b", n, kk, tif, got, exp_o);
+                check(got === exp_o, "phase outputs");
+                check(ref_hold && !ready, "ref_hold 1 and ready 0 during the pulse");
+                if (n <= 2*kk + 9 && n > 0)
+                    check(trim === tif, "trim steady until the decision");
+            end else begin
+                check(got == 7'd0 && !ref_hold, "idle outputs");
+            end
+            check(dsel === ~trim[1:0], "dsel = ~trim[1:0]");
+            if (!ref_en) check(!ready && !ref_hold && trim == 0 && !calibrated,
+                               "disabled: ready, ref_hold, trim, calibrated at 0");
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Stimulus helpers
+    // ------------------------------------------------------------------
+    task automatic strobe_at(input realtime t);   // absolute time, 60 ns wide
+        if (t > $realtime) #(t - $realtime);
+        fire = 1'b1;
+        #60 fire = 1'b0;
+    endtask
+
+    // n_fire strobes, spacing clocks apart, the first at a clock phase ph (ns
+    // after a rising edge); returns when the last pulse has ended.
+    task automatic train(input integer n_fire, input integer spacing, input real ph);
+        realtime t0;
+        @(posedge clk);
+        t0 = $realtime + 2*T + ph;
+        for (int i = 0; i < n_fire; i++) strobe_at(t0 + i*spacing*T);
+        #(40*T);
+    endtask
+
+    task automatic do_enable(input real ph, output realtime t_ready);
+        realtime t_en;
+        @(posedge clk);
+        #(ph) enable = 1'b1;
+        t_en = $realtime;
+        @(posedge ready);
+        t_ready = $realtime - t_en;
+        #(3*T);
+    endtask
+
+    task automatic do_disable();
+        enable = 1'b0;
+        #(6*T);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Scenarios
+    // ------------------------------------------------------------------
+    real phases[8] = '{0.3, 2.5, 6.0, 9.7, 10.3, 13.0, 17.5, 19.8};
+
+    initial begin : main
+        realtime tr, tl;
+        integer p0, R;
+        logic [3:0] tt;
+
+        // Reset values (no initial values in the RTL: X until reset).
+        #(3*T + 3);
+        check({m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe, ref_en, ref_hold,
+               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 2'b11,
+              "reset values");
+        #(2.3) rst_n = 1'b1;
+        #(5*T);
+        check(!ref_en && !ready, "disabled after reset");
+
+        // Enable to ready at several phases: 660..680 ns.
+        foreach (phases[i]) begin
+            do_enable(phases[i], tr);
+            $display("enable phase %4.1f ns: enable to ready %0.1f ns", phases[i], tr);
+            check(tr >= 659.0 && tr <= 681.0 && tr < 1000.0, "enable to ready 660..680 ns");
+            check(ref_en, "ref_en after enable");
+            do_disable();
+        end
+
+        // Strobes exactly 25 clocks apart at many phases, each with a new
+        // enable (search restarts) and a different best trim.
+        code = 3'd6;
+        foreach (phases[i]) begin
+            tstar = 3.0 + 9.7 * i;
+            do_enable(phases[i], tr);
+            p0 = pulses;
+            trims.delete();
+            train(5, 25, phases[i]);
+            check(pulses - p0 == 5, $sformatf("5 strobes 25 clocks apart, phase %0.1f: 5 pulses", phases[i]));
+            check(trims.size() == 5 && trims[0] == 4'b1000, "pulse 1 tests 40 ns");
+            check(calibrated, "calibrated after 4 pulses");
+            check(trim_ns(trim) == 5 * $floor(tstar / 5.0), $sformatf("search converges: tstar %0.1f trim %b", tstar, trim));
+            if (trims.size() == 5) check(trims[4] == trim, "fifth pulse uses the final trim");
+            do_disable();
+        end
+
+        // Every best trim from 0 to 80 ns at codes 2..6 (and clamped codes).
+        for (int c = 0; c < 8; c++) begin
+            for (int ts = 0; ts <= 16; ts++) begin
+                tstar = ts * 5.0 + 2.5;
+                code = c[2:0];
+                do_enable(4.0, tr);
+                trims.delete();
+                train(5, 25, 7.0);
+                check(trims.size() == 5, "5 pulses");
+                check(calibrated && trim_ns(trim) == ((ts > 15) ? 75 : ts*5),
+                      $sformatf("search code %0d tstar %0.1f -> trim %b", c, tstar, trim));
+                do_disable();
+            end
+        end
+
+        // spacing: 23 clocks refused, 24 accepted at code 6
+        code = 3'd6; tstar = 37.0;
+        do_enable(3.0, tr);
+        p0 = pulses;  train(2, 23, 11.0);
+        check(pulses - p0 == 1, "strobe 23 clocks after the previous one is ignored");
+        p0 = pulses;  train(2, 24, 11.0);
+        check(pulses - p0 == 2, "strobes 24 clocks apart both start a pulse");
+        // Strobe inside a pulse ignored, next one accepted.
+        p0 = pulses;  train(2, 10, 5.0);
+        check(pulses - p0 == 1, "strobe inside a pulse ignored");
+        do_disable();
+
+        // A strobe that arrives with enable low is not a pulse in progress.
+        do_enable(3.0, tr);
+        p0 = pulses;
+        @(posedge clk); #4.0 enable = 1'b0; fire = 1'b1;
+        #(60) fire = 1'b0;
+        #(40*T);
+        check(pulses == p0 && !ref_en, "strobe together with enable low is ignored");
+
+        // Strobes before ready (during warm-up) are ignored.
+        p0 = pulses;
+        @(posedge clk); #3 enable = 1'b1;
+        #(10*T) strobe_at($realtime + 1.0);
+        #(10*T);
+        check(pulses == p0 && !ready, "strobe during warm-up ignored");
+        @(posedge ready); #(T);
+
+        // Code change restarts the search; 0 -> 2 does not (same after clamp).
+        code = 3'd6; tstar = 52.0;
+        trims.delete();
+        train(5, 25, 8.0);
+        check(calibrated && trim_ns(trim) == 50, "calibrated at code 6");
+        code = 3'd4;  #(5*T);
+        check(calibrated && trim_ns(trim) == 50, "code change acts only at the next pulse");
+        trims.delete();
+        train(1, 25, 8.0);
+        check(trims[0] == 4'b1000 && !calibrated, "code change restarts the search");
+        train(3, 25, 8.0);
+        check(calibrated, "calibrated again at code 4");
+        code = 3'd2; tstar = 22.0;
+        trims.delete();
+        train(5, 25, 8.0);
+        check(trims[0] == 4'b1000 && calibrated && trim_ns(trim) == 20, "calibrated at code 2");
+        code = 3'd0;
+        trims.delete();
+        train(1, 25, 8.0);
+        check(trims[0] == 4'b0100 && calibrated, "code 0 = code 2: no restart");
+        code = 3'd7;
+        trims.delete();
+        train(1, 25, 8.0);
+        check(trims[0] == 4'b1000 && !calibrated, "code 7 (= 6) restarts the search");
+
+        // Enable low during a pulse: the pulse completes, then disabled.
+        code = 3'd6;
+        train(4, 25, 8.0);
+        check(calibrated, "calibrated before the disable test");
+        expect_ready_back = 1'b0;
+        @(posedge clk); #3.0 fire = 1'b1;
+        @(posedge ref_hold); #(5*T) enable = 1'b0; fire = 1'b0;
+        @(negedge ref_hold);
+        tl = $realtime;
+        #(3*T);
+        check(!ready && !ref_en && trim == 0 && !calibrated && dsel == 2'b11,
+              "disabled after the pulse in progress");
+        expect_ready_back = 1'b1;
+        // Enable low and high again inside a pulse still restarts the search.
+        do_enable(1.0, tr);
+        tstar = 17.0;
+        train(5, 25, 8.0);
+        check(calibrated && trim_ns(trim) == 15, "search after re-enable");
+        expect_ready_back = 1'b0;
+        @(posedge clk); #3.0 fire = 1'b1;
+        @(posedge ref_hold); #(4*T) enable = 1'b0; fire = 1'b0;
+        #(4*T) enable = 1'b1;
+        @(negedge ref_hold); #(3*T);
+        check(!ready && trim == 0 && !calibrated, "enable bounce inside a pulse restarts");
+        expect_ready_back = 1'b1;
+        @(posedge ready);
+        trims.delete();
+        train(1, 25, 8.0);
+        check(trims[0] == 4'b1000, "search restarted after the bounce");
+
+        // Reset during a pulse: everything idle at once.
+        @(posedge clk); #3.0 fire = 1'b1;
+        @(posedge ref_hold); #(7*T + 5) fire = 1'b0;
+        check(m2 && m3_off, "in transfer before reset");
+        rst_n = 1'b0;
+        #0.5;
+        check({m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe, ref_en, ref_hold,
+               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 2'b11,
+              "reset during a pulse: all idle at once");
+        n = -1;
+        #(3*T) rst_n = 1'b1;
+        tl = $realtime;
+        // enable is still 1: it comes back through the reset and enable
+        // synchronisers, then the 32-clock warm-up.
+        #(T);
+        check(!ref_en && !ready && !ref_hold, "just after reset: still disabled");
+        @(posedge ready);
+        $display("reset release to ready with enable high: %0.1f ns", $realtime - tl);
+        check($realtime - tl > 32*T && $realtime - tl < 1000.0, "ready after reset with enable high");
+
+        // Recycle length identity: R*20 + 5 + 5*dsel = 20k - trim when R > 0.
+        for (int k = 2; k <= 6; k++)
+            for (int t = 0; t < 16; t++) begin
+                tt = t[3:0];
+                R  = k - 2*tt[3] - tt[2] - 1;
+                if (R >= 0)
+                    check(R*20 + 5 + 5*(3 - 2*tt[1] - tt[0]) == 20*k - trim_ns(tt),
+                          "recycle length identity");
+            end
+
+        $display("pulses started: %0d", pulses);
+        $display("%0d passed, %0d failed", n_pass, n_fail);
+        if (n_fail != 0) $fatal(1, "sequencer testbench failed");
+        $finish(0);
+    end
+
+    initial begin
+        #20ms;
+        $display("timeout");
+        $display("%0d passed, %0d failed", n_pass, n_fail + 1);
+        $fatal(1, "sequencer testbench timed out");
+    end
+endmodule
