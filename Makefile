@@ -6,6 +6,8 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+.SECONDEXPANSION:
+
 .PHONY: all netlists rtl deps test signoff pulse check clean
 
 all: netlists rtl
@@ -13,7 +15,7 @@ all: netlists rtl
 netlists: $(NETLISTS)
 
 # xschem needs its own folder in HOME, and runs started in the same second need the undo in memory
-build/xschem/%.spice: cells/%/%.sch
+build/xschem/%.spice: cells/$$*/$$*.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)

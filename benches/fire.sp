@@ -24,7 +24,7 @@ vc0 code0_src 0 0
 .control
 set num_threads=1
 save tx_pad lin_pad lout_pad fire enable ready vdd_pin vbat_pin i(vil) i(vibat) i(vidd) xdut.xsw.g1 xdut.xsw.g4
-tran 0.1n 3600n
+tran 1n 3600n
 let tx = v(tx_pad)
 let lin = v(lin_pad)
 let lout = v(lout_pad)

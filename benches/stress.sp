@@ -24,7 +24,7 @@ vc0 code0_src 0 0
 
 .control
 set num_threads=1
-tran 0.1n 3600n
+tran 1n 3600n
 let tx = v(tx_pad)
 let lout = v(lout_pad)
 let itx = i(vitx)

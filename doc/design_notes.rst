@@ -8,3 +8,6 @@ Power switches with no model
 
 M2 on in idle
    In the first block run of the switch core M2 was on in idle and M1 would not turn on. The inverted M2 request and a node of M4's floating latch had the same net name, so the latch drove M2's non-overlap gate. The latch nodes were renamed.
+
+Battery current of 50 to 700 uA in idle
+   The first idle run read tens of microamperes from the battery, with a sign and size that moved with the integration method and tolerances, while a DC operating point of the same circuit gave under a nanoampere. The kit's diode_pd2nw_11v0 carries a series resistance (``rs_int``) of 0.6 nohm. Its internal node makes the transient current through the bootstrap diode wrong by up to a milliampere at constant voltages. The diode is now instantiated with ``rs_int=0``, as the kit's own ESD diodes instantiate it, and the idle current of the core falls to 0.3 nA. The parasitic deep n-well diode (ps2dn) has the same resistance with no parameter to remove it, so it was taken out of the schematic. The junctions of M3 and M4 still clamp ``lout`` and ``tx``, and the stress bench reports the time and charge below ground.

@@ -175,7 +175,9 @@ module sequencer #(
         m3_off_d  = m2_d;
         m1_rec_d  = busy_n && (c >= k5 + 5'd9) && (c < k5 + 5'd9 + {2'b00, rlen});
         m1_d      = (busy_n && (c < k5)) || m1_rec_d;
-        strobe_d  = busy_n && (c == {1'b0, kq_n, 1'b0} + 5'd9);
+        // the window opens when the recycle command ends, and the comparator is clocked
+        // outside once the stretched release has really happened
+        strobe_d  = busy_n && (c >= k5 + 5'd9 + {2'b00, rlen}) && (c <= {1'b0, kq_n, 1'b0} + 5'd9);
     end
 
     // registers

@@ -51,8 +51,11 @@ xot0 s_trim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xfine m1_rec dsel1 dsel0 ref_en m1_late vdd vss delay_cell
 xm1or m1 m1_late vss vss vdd vdd m1_any sky130_fd_sc_hd__or2_1
 
-* comparator strobe, about 10 ns after the sense edge
-xsdly strobe vss vdd ref_en strobe_late vdd vss delay_cell
+* comparator strobe, 10 ns after the real release of m1
+* lin rings with its own capacitance and the inductor after the release, so a strobe
+* taken a clock later can read the wrong sign
+xsgate m1_any strobe vss vss vdd vdd strobe_open sky130_fd_sc_hd__and2b_1
+xsdly strobe_open vss vdd ref_en strobe_late vdd vss delay_cell
 
 * level shifters
 xlu1 m1_any p_on p_on_b vdd vbat vss level_up
@@ -82,6 +85,7 @@ cw_vref vref vss 30f
 cw_cmp cmp vss 10f
 cw_m1_any m1_any vss 10f
 cw_m1_late m1_late vss 10f
+cw_strobe_open strobe_open vss 10f
 cw_strobe_late strobe_late vss 10f
 cw_lin lin vss 400f
 cw_lout lout vss 400f

@@ -12,7 +12,9 @@ comparator block bench: fixed differences, extreme inputs, slow ramp for the tri
 
 .param vdd=1.8 vbat=3.6
 .temp 27
-.option method=gear
+
+* keep reltol at 1e-4, because at the default 1e-3 the latch resolved 5 mV differences the wrong way
+.option method=gear reltol=1e-4
 
 * supplies: battery through 0.1 ohm and 2 nH with 1 uF, vdd through 1 ohm
 vbatsrc batsrc 0 {vbat}
@@ -97,9 +99,11 @@ xstrobe clkd clk clkb_unused dd bat_strobe 0 level_up
 * inn: the reference tap through its divider resistance onto its hold capacitor
 vref refsrc 0 {0.9*vbat}
 rref refsrc inn 47k
-cref inn 0 1.5p
+cref inn 0 1.27p
 
 * inp: the inductor node, low impedance with 1 pF of pad; the source sets inp - inn
+* per strobe: inp at -0.7 V, inp at vbat + 0.7 V, -50, +50, -20, +20, -5, +5, +5, -5, -5 mV,
+* then a ramp from -25 to +25 mV at 1 mV a strobe
 vdiff inpsrc refsrc pwl(
 + 0n {-0.7-0.9*vbat} 505n {-0.7-0.9*vbat} 505.2n {0.7+0.1*vbat} 1005n {0.7+0.1*vbat}
 + 1005.2n -50m 1505n -50m 1505.2n 50m 2005n 50m
@@ -147,6 +151,9 @@ xload out 0 0 dd dd load_out sky130_fd_sc_hd__buf_1
 * trip point of the slow ramp, inp - inn when out first rises
 .meas tran trip_v find v(inpsrc) when v(out)='vdd/2' rise=1 td=5505n
 .meas tran trip_mv param='(trip_v-0.9*vbat)*1e3'
+
+* largest gate-source voltage of the input pair
+.meas tran vgs_input_max_v max par('max(v(inp),v(inn))-v(xdut.tail)') from=0 to=31020n
 
 * kickback onto inn during the fixed cycles
 .meas tran inn_max max v(inn) from=1005n to=4005n

@@ -8,7 +8,7 @@ level_up block bench: battery first with vdd absent, then vdd, switching into 50
 
 .param vdd=1.8 vbat=3.6
 .temp 27
-.option method=gear
+.option method=gear reltol=1e-4
 
 * battery: 0 to vbat in 10 us, 0.1 ohm and 2 nH, 1 uF at the pin
 vbatsrc batsrc 0 pwl(0 0 10u {vbat})

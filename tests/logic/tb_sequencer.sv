@@ -62,7 +62,7 @@ module tb_sequencer;
         o[3] = (i >= k && i <= k+8);                  // m3_off
         o[2] = (i == k-2);                            // m4_set
         o[1] = (i >= k-2 && i <= k+9);                // m4_keep
-        o[0] = (i == 2*k+9);                          // strobe
+        o[0] = (i >= k+9+R && i <= 2*k+9);            // strobe window
     endtask
 
     always @(posedge clk) begin : monitor

@@ -1,0 +1,71 @@
+delay_cell block bench: disabled, enabled, each tap on both edges
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.subckt delay_cell in s1 s0 en out vdd vss
+.include ../../build/xschem/delay_cell.spice
+.ends delay_cell
+
+.param vdd=1.8 vbat=3.6
+.temp 27
+.option method=gear reltol=1e-4
+
+* vdd through 1 ohm; the cell's own current is taken at vidd
+vddsrc ddsrc 0 {vdd}
+rdd ddsrc dd 1
+cdd dd 0 100n
+vidd dd dd_dut 0
+
+* logic inputs: 200 ps edges through 50 ohm into standard-cell buffers
+vinsrc insrc 0 pwl(0n 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0 1250n 0 1250.2n {vdd} 1350n {vdd} 1350.2n 0 1550n 0 1550.2n {vdd} 1650n {vdd} 1650.2n 0 1850n 0 1850.2n {vdd} 1950n {vdd} 1950.2n 0 2150n 0 2150.2n {vdd} 2250n {vdd} 2250.2n 0)
+vs0src s0src 0 pwl(0n 0 1500n 0 1500.2n {vdd} 1800n {vdd} 1800.2n 0 2100n 0 2100.2n {vdd})
+vs1src s1src 0 pwl(0n 0 1800n 0 1800.2n {vdd})
+vensrc ensrc 0 pwl(0n 0 1000n 0 1000.2n {vdd})
+rin insrc ina 50
+rs0 s0src s0a 50
+rs1 s1src s1a 50
+ren ensrc ena 50
+xbin ina 0 0 dd dd in sky130_fd_sc_hd__buf_2
+xbs0 s0a 0 0 dd dd s0 sky130_fd_sc_hd__buf_2
+xbs1 s1a 0 0 dd dd s1 sky130_fd_sc_hd__buf_2
+xben ena 0 0 dd dd en sky130_fd_sc_hd__buf_2
+
+xdut in s1 s0 en out dd_dut 0 delay_cell
+
+* next stage: one standard-cell input and a short wire
+xload out 0 0 dd dd load_out sky130_fd_sc_hd__inv_1
+cwire out 0 3f
+
+.tran 0.1n 2400n
+.save v(in) v(out) v(s0) v(s1) v(en) v(xdut.bias) i(vidd)
+
+* disabled: output held low, leakage only
+.meas tran out_disabled_max_v max v(out) from=0 to=1000n
+.meas tran idd_disabled avg i(vidd) from=800n to=1000n
+.meas tran idd_disabled_na param='idd_disabled*1e9'
+
+* enabled and idle: the bias current
+.meas tran idd_enabled avg i(vidd) from=1150n to=1200n
+.meas tran idd_enabled_ua param='idd_enabled*1e6'
+.meas tran bias_v find v(xdut.bias) at=1200n
+.meas tran bias_100 find v(xdut.bias) at=1100n
+.meas tran bias_drift_after_100ns_mv param='(bias_v-bias_100)*1e3'
+
+* delays from in to out at vdd/2, (s1 s0) = 00, 01, 10, 11
+.meas tran t_0_rise trig v(in) val='vdd/2' td=1200n rise=1 targ v(out) val='vdd/2' td=1200n rise=1
+.meas tran delay_0_rise_ns param='t_0_rise*1e9'
+.meas tran t_0_fall trig v(in) val='vdd/2' td=1200n fall=1 targ v(out) val='vdd/2' td=1200n fall=1
+.meas tran delay_0_fall_ns param='t_0_fall*1e9'
+.meas tran t_1_rise trig v(in) val='vdd/2' td=1500n rise=1 targ v(out) val='vdd/2' td=1500n rise=1
+.meas tran delay_1_rise_ns param='t_1_rise*1e9'
+.meas tran t_1_fall trig v(in) val='vdd/2' td=1500n fall=1 targ v(out) val='vdd/2' td=1500n fall=1
+.meas tran delay_1_fall_ns param='t_1_fall*1e9'
+.meas tran t_2_rise trig v(in) val='vdd/2' td=1800n rise=1 targ v(out) val='vdd/2' td=1800n rise=1
+.meas tran delay_2_rise_ns param='t_2_rise*1e9'
+.meas tran t_2_fall trig v(in) val='vdd/2' td=1800n fall=1 targ v(out) val='vdd/2' td=1800n fall=1
+.meas tran delay_2_fall_ns param='t_2_fall*1e9'
+.meas tran t_3_rise trig v(in) val='vdd/2' td=2100n rise=1 targ v(out) val='vdd/2' td=2100n rise=1
+.meas tran delay_3_rise_ns param='t_3_rise*1e9'
+.meas tran t_3_fall trig v(in) val='vdd/2' td=2100n fall=1 targ v(out) val='vdd/2' td=2100n fall=1
+.meas tran delay_3_fall_ns param='t_3_fall*1e9'
+.end
