@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists rtl deps test signoff pulse check clean
+.PHONY: all netlists rtl logic deps test signoff pulse check clean
 
 all: netlists rtl
 
@@ -25,6 +25,19 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+build/tb_sequencer.vvp: rtl/sequencer.sv tests/logic/tb_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/tb_reset.vvp: rtl/sequencer.sv tests/logic/tb_reset.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# the testbenches print failures and unknown_outputs as figures
+logic: build/tb_sequencer.vvp build/tb_reset.vvp
+	vvp -n build/tb_sequencer.vvp
+	vvp -n build/tb_reset.vvp
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -33,13 +33,16 @@ class Rating:
 # puts the HV junctions at 11.2 V minimum.
 
 
-def _mosfet(vds, vgs, vbs, section, polarity):
+def _mosfet(vds, vgs, vbs, section, polarity, drain_extended=False):
     # polarity +1 for nfet (reverse body bias is source or drain above body), -1 for pfet
     diffusion_body = ("s", "b") if polarity > 0 else ("b", "s")
     drain_body = ("d", "b") if polarity > 0 else ("b", "d")
     return (
         Rating("d", "s", vds, False, f"{section}, VDS"),
         Rating("g", "s", vgs, False, f"{section}, VGS"),
+        Rating("g", "d", vds, False, f"{section}, not stated, held to VDS (VGS 0 with VDS at its limit "
+                                    f"is in the stated range, the drift region takes it)")
+        if drain_extended else
         Rating("g", "d", vgs, False, f"{section}, not stated, held to VGS (same gate oxide)"),
         Rating("g", "b", vgs, False, f"{section}, not stated, held to VGS (same gate oxide)"),
         Rating(*diffusion_body, vbs, True, f"{section}, VBS"),
@@ -47,8 +50,8 @@ def _mosfet(vds, vgs, vbs, section, polarity):
     )
 
 
-HV_NFET = _mosfet(11.0, 5.5, 5.5, "5.0V/10.5V NMOS FET", +1)
-HV_PFET = _mosfet(11.0, 5.5, 5.5, "5.0V/10.5V PMOS FET", -1)
+HV_NFET = _mosfet(11.0, 5.5, 5.5, "5.0V/10.5V NMOS FET", +1, drain_extended=True)
+HV_PFET = _mosfet(11.0, 5.5, 5.5, "5.0V/10.5V PMOS FET", -1, drain_extended=True)
 LV_NFET = _mosfet(1.95, 1.95, 1.95, "1.8V NMOS FET", +1)
 LV_NFET_LVT = _mosfet(1.95, 1.95, 1.95, "1.8V low-VT NMOS FET", +1)
 LV_PFET = _mosfet(1.95, 1.95, 1.95, "1.8V PMOS FET", -1)

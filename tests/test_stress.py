@@ -36,11 +36,11 @@ def test_ngspice_case(run_dir):
     figures = figures_of(result.stdout)
     assert figures["vds_max_v"] == pytest.approx(9.0, abs=1e-6)
     assert figures["vgs_max_v"] == pytest.approx(6.0, abs=1e-6)
-    # xm9 (1.8 V device at 4.5 V), xd1 (05v5 diode at 9 V), xm4 and xm3 (gate to drain)
+    # xm9 (1.8 V device at 4.5 V), xd1 (05v5 diode at 9 V), xm4 and xm3 (6 V gate to source)
     assert figures["over_rating"] == 4
     worst = [line.split()[1:4] for line in result.stdout.splitlines() if line.startswith("# ")]
     assert worst == [["xdut.xsw.xm9", "nfet_01v8", "d-s"], ["xdut.xsw.xd1", "diode_pw2nd_05v5", "c-a"],
-                     ["xdut.xsw.xm4", "nfet_g5v0d10v5", "g-d"], ["xdut.xm3", "nfet_g5v0d10v5", "g-d"],
+                     ["xdut.xm3", "nfet_g5v0d10v5", "g-s"], ["xdut.xsw.xm4", "nfet_g5v0d10v5", "g-s"],
                      ["xdut.xsw.xd2", "diode_pd2nw_11v0", "c-a"]]
     assert figures["tx_below_ns"] == pytest.approx(50.0, abs=1e-6)
     assert figures["tx_below_pc"] == pytest.approx(100.0, abs=1e-6)
@@ -66,13 +66,26 @@ def _devices(tmp_path, lines):
 def test_worst_in_either_order(tmp_path, order):
     lines = ["xm1 a g1 0 0 sky130_fd_pr__nfet_g5v0d10v5", "xm2 b g2 0 0 sky130_fd_pr__nfet_g5v0d10v5"]
     devices = _devices(tmp_path, lines[::order])
-    waves = {"0": np.zeros(3), "a": np.array([0.0, 9.5, 1.0]), "b": np.array([0.0, 3.0, 7.0]),
+    waves = {"0": np.zeros(3), "a": np.array([0.0, 11.5, 1.0]), "b": np.array([0.0, 3.0, 7.0]),
              "g1": np.array([0.0, 2.0, -5.0]), "g2": np.array([0.0, 5.2, 3.0])}
     figures, ranked = stress.summarise(devices, waves.__getitem__)
-    assert figures["vds_max_v"] == pytest.approx(9.5)
+    assert figures["vds_max_v"] == pytest.approx(11.5)
     assert figures["vgs_max_v"] == pytest.approx(5.2)
     assert figures["over_rating"] == 1
-    assert [(item.device, item.pair, item.value_v) for item in ranked] == [("xm1", "g-d", -7.5), ("xm2", "g-s", 5.2)]
+    assert [(item.device, item.pair, item.value_v) for item in ranked] == [("xm1", "d-s", 11.5), ("xm2", "g-s", 5.2)]
+
+
+@pytest.mark.parametrize("kind, drain, gate, over", [
+    ("nfet_g5v0d10v5", 8.0, 1.0, False),
+    ("nfet_g5v0d10v5", 10.0, -1.5, True),
+    ("nfet_01v8", 1.9, -0.5, True),
+])
+def test_gate_to_drain(tmp_path, kind, drain, gate, over):
+    # a drain-extended device takes its drain voltage across the drift region, a thin one does not
+    devices = _devices(tmp_path, [f"xm1 d g 0 0 sky130_fd_pr__{kind}"])
+    waves = {"0": np.zeros(2), "d": np.array([0.0, drain]), "g": np.array([0.0, gate])}
+    figures = stress.summarise(devices, waves.__getitem__)[0]
+    assert figures["over_rating"] == int(over)
 
 
 @pytest.mark.parametrize("kind, body, diffusion, over", [
