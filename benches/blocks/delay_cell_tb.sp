@@ -74,28 +74,30 @@ cwire out 0 3f
 .meas tran t_3_fall trig v(in) val='vdd/2' td=2100n fall=1 targ v(out) val='vdd/2' td=2100n fall=1
 .meas tran delay_3_fall_ns param='t_3_fall*1e9'
 
-* output edge at the slowest setting
+* output edges at the slowest setting
 .meas tran t_out_rise trig v(out) val='0.1*vdd' td=2100n rise=1 targ v(out) val='0.9*vdd' td=2100n rise=1
 .meas tran out_rise_ns param='t_out_rise*1e9'
 .meas tran t_out_fall trig v(out) val='0.9*vdd' td=2100n fall=1 targ v(out) val='0.1*vdd' td=2100n fall=1
 .meas tran out_fall_ns param='t_out_fall*1e9'
 
-* selects change while in is low: the output must stay low
+* select changes while in is low
 .meas tran out_select_01_max_v max v(out) from=1400n to=1549n
 .meas tran out_select_10_max_v max v(out) from=1700n to=1849n
 .meas tran out_select_11_max_v max v(out) from=2000n to=2149n
 
-* at the slowest setting: a 30 ns pulse, then a 30 ns gap before the next one
+* 30 ns pulse and 30 ns gap at the slowest setting
+.meas tran out_short_max_v max v(out) from=2400n to=2455n
 .meas tran t_short_high trig v(out) val='vdd/2' td=2390n rise=1 targ v(out) val='vdd/2' td=2390n fall=1
 .meas tran out_short_high_ns param='t_short_high*1e9'
 .meas tran t_short_low trig v(out) val='vdd/2' td=2390n fall=1 targ v(out) val='vdd/2' td=2390n rise=2
 .meas tran out_short_low_ns param='t_short_low*1e9'
 
-* disabled again after use
+* disabled again
 .meas tran out_redisabled_max_v max v(out) from=2700n to=2800n
 .meas tran idd_redisabled avg i(vidd) from=2700n to=2800n
 .meas tran idd_redisabled_na param='idd_redisabled*1e9'
 
+* quit at the end, or batch mode runs the analysis a second time and the .meas params fail
 .control
 set num_threads=1
 tran 1n 2800n

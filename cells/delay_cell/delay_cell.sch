@@ -22,13 +22,13 @@ C {lab_pin.sym} 20 -460 0 1 {name=l4 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -20 -430 0 0 {name=l5 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 -400 0 1 {name=l6 sig_type=std_logic lab=bias_foot}
 C {lab_pin.sym} 20 -430 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {diode, short so kicks die out fast} 110 -440 0 0 0.2 0.2 {}
+T {diode, short L so edge kicks settle in ns} 110 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=M2 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l8 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} -20 -260 0 0 {name=l9 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 -230 0 1 {name=l10 sig_type=std_logic lab=bias_foot}
 C {lab_pin.sym} 20 -260 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {copy of the diode for bias_p} 110 -270 0 0 0.2 0.2 {}
+T {same unit as M1, feeds bias_p} 110 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -90 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 1 {name=l12 sig_type=std_logic lab=bias_foot}
 C {lab_pin.sym} -20 -90 0 0 {name=l13 sig_type=std_logic lab=en}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 520 -630 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -600 0 0 {name=l21 sig_type=std_logic lab=in}
 C {lab_pin.sym} 520 -570 0 1 {name=l22 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 520 -600 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {minimum, two switch gates} 610 -610 0 0 0.2 0.2 {}
+T {minimum, drives two switches} 610 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -430 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -460 0 1 {name=l24 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 480 -430 0 0 {name=l25 sig_type=std_logic lab=in}
 C {lab_pin.sym} 520 -400 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -430 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {minimum, two switch gates} 610 -440 0 0 0.2 0.2 {}
+T {minimum, drives two switches} 610 -440 0 0 0.2 0.2 {}
 T {ramp} 960 -690 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=M7 L=1 W=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 1 {name=l28 sig_type=std_logic lab=vdd}
@@ -116,8 +116,8 @@ C {lab_pin.sym} 1480 80 0 0 {name=l63 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1520 110 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 80 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {minimum, plate floats when off} 1610 70 0 0 0.2 0.2 {}
-T {change s0 and s1 only while in is low:} 1460 230 0 0 0.2 0.2 {}
-T {with the ramp high, a switching plate pulls it down} 1460 255 0 0 0.2 0.2 {}
+T {change s0 and s1 only while in is low} 1460 230 0 0 0.2 0.2 {}
+T {a plate switched with the ramp high pulls the ramp down} 1460 255 0 0 0.2 0.2 {}
 T {a pulse on in shorter than the delay is absorbed} 1960 430 0 0 0.2 0.2 {}
 T {output} 1960 -690 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=M15 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 2020 -290 0 1 {name=l74 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1980 -260 0 0 {name=l75 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 2020 -230 0 1 {name=l76 sig_type=std_logic lab=gate_mid}
 C {lab_pin.sym} 2020 -260 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {threshold for equal rise and fall} 2110 -270 0 0 0.2 0.2 {}
+T {minimum} 2110 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -90 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -120 0 1 {name=l78 sig_type=std_logic lab=gate_mid}
 C {lab_pin.sym} 1980 -90 0 0 {name=l79 sig_type=std_logic lab=en}
