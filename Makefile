@@ -49,7 +49,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 pulse: deps all
-	signoff sim $(CONFIG) fire --corner $(CORNER)
+	signoff sim $(CONFIG) fire --corner $(CORNER) --samples 0
 	$(PYTHON) -m jesper.plot build/signoff/jesper.sim.fire/spec/fire/$(CORNER)/fire.txt doc/fire_$(CORNER).png
 
 check: all test signoff

@@ -17,3 +17,6 @@ Wrong search decisions from a strobe on a clock edge
 
 Fire runs past the time-out
    A fire run at 0.1 ns of print step did not finish in 10 minutes. ngspice caps the internal step at the print step, so 3.6 us needed at least 36,000 points. The decks now use a 1 ns print step, and the clock edges and switching events still get their fine steps from the truncation error control. The first delay cell, with 90 devices in each of two instances, doubled the cost of every time point, and it was redrawn with 24 devices.
+
+A mismatch sample voided by the operating point
+   One of the ten mismatch samples of the fire bench stopped its first Newton pass on an overflow in the body term of a res_xhigh_po segment of the reference divider, which floats at the battery while the divider is off. Gmin stepping then found the right operating point and the run itself was good, but ngspice had printed an error. The decks now start the operating point with gmin stepping (``noopiter``), which gives the same point with no error.

@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reading the requirements and the
      - high
      - Strobes 25 clocks apart with a two-clock synchroniser were refused on every second pulse, because ``ready`` came back 25 clocks after the synchronised edge.
      - Strobes are judged at the synchronised edge, and ``ready`` returns 24 clocks after it at code 6 (see R2).
-     - ``fire`` bench (``function_tt``, ``function``). The logic testbench is not built yet and is listed in ``signoff/pending``.
+     - ``fire`` bench (``function_tt``, ``function``) and the sequencer testbench (``logic`` bench), which fires trains exactly 25 and 24 clocks apart at eight clock phases.
    * - DR3
      - high
      - With the battery present and vdd absent, cross-coupled level shifters settle at random and can hold M1 and M3 on, over 100 mA through the inductor.
@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reading the requirements and the
    * - DR9
      - medium
      - About 21 whole-circuit runs and planted faults aimed at three-corner rows push CI past 30 minutes.
-     - A fire run is kept near 4 minutes of one core, and faults will aim at ``function_tt``.
+     - Faults will aim at ``function_tt``. A fire run takes about 7.5 minutes of one core, not the 4 planned, and the whole sign-off run 26 minutes on 8 cores.
      - ``.ci/run`` prints its wall time. Faults are not built yet and are listed in ``signoff/pending``.
    * - DR10
      - low
@@ -71,12 +71,12 @@ The plan was reviewed before any design work by reading the requirements and the
      - high
      - The sequencer had no reset, and enable acts only after the pulse in progress. Flops that power up in charge could charge for 15 clocks (about 15 V on ``tx``), or hold M1 and M3 on with the clock stopped.
      - An asynchronous active-low reset pin ``rst_n`` forces idle with M1, M2 and M4 off. The RTL has no initial values. The benches hold ``rst_n`` low until vdd is up.
-     - ``power_up`` holds reset through the vdd ramp. A start from random flop states needs the logic reset test, which is not built yet (``logic`` in ``signoff/pending``).
+     - ``power_up`` holds reset through the vdd ramp. The reset testbench (``logic`` bench, ``logic_reset``) drives every input unknown during reset and counts unknown outputs. Icarus starts flops unknown rather than at random values, so a start from random states is covered only through that test.
    * - R2
      - medium
      - ``ready`` at clock 22 accepted a strobe with no settle time, leaving up to 1.3 mA more in the inductor and moving the best trim by up to 8 ns.
      - Two settle clocks are part of the pulse, so ``ready`` and acceptance come at clock 24 at code 6.
-     - ``fire`` and ``stress`` fire 25 clocks apart, one clock above the shortest accepted spacing.
+     - ``fire_fast`` and ``stress_fast`` fire 24 clocks apart, the shortest accepted spacing, with the project's rows ``function_fast``, ``residual_fast``, ``vds_max_fast`` and ``vgs_max_fast``.
    * - D1
      - medium
      - The set pull-down of M4's floating latch, if held during transfer, drags its node toward ground while ``lout`` is near 7 V and breaks the floating gates.
