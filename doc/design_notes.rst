@@ -10,7 +10,7 @@ M2 on in idle
    In the first block run of the switch core M2 was on in idle and M1 would not turn on. The inverted M2 request and a node of M4's floating latch had the same net name, so the latch drove M2's non-overlap gate. The latch nodes were renamed.
 
 Battery current of 50 to 700 uA in idle
-   The first idle run read tens of microamperes from the battery, with a sign and size that moved with the integration method and tolerances, while a DC operating point of the same circuit gave under a nanoampere. The kit's diode_pd2nw_11v0 carries a series resistance (``rs_int``) of 0.6 nohm. Its internal node makes the transient current through the bootstrap diode wrong by up to a milliampere at constant voltages. The diode is now instantiated with ``rs_int=0``, as the kit's own ESD diodes instantiate it, and the idle current of the core falls to 0.3 nA. The parasitic deep n-well diode (ps2dn) has the same resistance with no parameter to remove it, so it was taken out of the schematic. The junctions of M3 and M4 still clamp ``lout`` and ``tx``, and the stress bench reports the time and charge below ground.
+   The first idle run read tens of microamperes from the battery, with a sign and size that moved with the integration method and tolerances, while a DC operating point of the same circuit gave under a nanoampere. The kit's diode_pd2nw_11v0 carries a series resistance (``rs_int``) of 0.6 nohm. Its internal node makes the transient current through the bootstrap diode wrong by up to a milliampere at constant voltages. The diode is now instantiated with ``rs_int=0``, as the kit's own ESD diodes instantiate it, and the idle current of the core falls to 0.3 nA in a transient of the switch core alone at tt. The parasitic deep n-well diode (ps2dn) has the same resistance with no parameter to remove it, so it was taken out of the schematic. The junctions of M3 and M4 still clamp ``lout`` and ``tx``, and the stress bench reports the time and charge below ground.
 
 Wrong search decisions from a strobe on a clock edge
    In the first whole-pulser run the comparator was strobed a fixed time after the sense clock edge, up to 50 ns after M1 was released. By then ``lin`` had rung through the inductor with its own 5 to 10 pF and swung to the other clamp, so the comparator read the wrong sign and the search kept a trim bit that it should have cleared. The sequencer now opens a strobe window when the recycle command ends, and the comparator clock is the AND of that window and the falling M1 command, delayed 10 ns in the second delay cell. The comparator therefore samples ``lin`` about 10 ns after the real release, well inside the first half of the ring.

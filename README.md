@@ -55,7 +55,7 @@ The figures below come from the `signoff run signoff/jesper.toml` inside `.ci/ru
 
 The same runs print, at tt, an M4 gate drive of 2.73 V at the top of the calibrated pulse (2.33 V at ss_cold), a pulse width of 170 ns at 10 % of the peak, and at 96 pF about 16 ns a pulse with `lout` and `tx` below -0.3 V at the end of transfer. The energy figure leaves out the sequencer, which draws nothing in d_cosim. The rows that are still open, and every part not built yet (the model, the OpenROAD flow, the layout, the planted faults, the datasheet), are listed with their reasons in `signoff/pending`.
 
-A fire run simulates 3.6 us and took about 7.5 minutes of one core at tt (8 minutes with eight runs sharing the machine), against the 4 minutes planned. About 45 time points fall on each clock edge, so the 50 MHz clock sets most of the cost. The whole `.ci/run` took 26 minutes (1546 s) on 8 cores.
+A fire run simulates 3.6 us and took 495 s of one core at tt in that run, with eight runs sharing the machine, against the 4 minutes planned. About 45 time points fall on each clock edge, so the 50 MHz clock sets most of the cost. The whole `.ci/run` took 26 minutes (1546 s) on 8 cores.
 
 ![tx, lin and the inductor current of the tt fire run](doc/fire_tt.png)
 
