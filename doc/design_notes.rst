@@ -18,5 +18,8 @@ Wrong search decisions from a strobe on a clock edge
 Fire runs past the time-out
    A fire run at 0.1 ns of print step did not finish in 10 minutes. ngspice caps the internal step at the print step, so 3.6 us needed at least 36,000 points. The decks now use a 1 ns print step, and the clock edges and switching events still get their fine steps from the truncation error control. The first delay cell, with 90 devices in each of two instances, doubled the cost of every time point, and it was redrawn with 24 devices.
 
+Fire runs still near the time-out
+   After that fix a fire run took 430 to 550 s with eight runs sharing a machine, and the first CI run of the project on another machine failed its sign-off while the same commit passed here, most likely on a run past the 10-minute limit. Each clock edge cost about 45 time points, most of them in the standard-cell buffer on the clock pin, which switched twice a clock period with 50 ps edges. The logic pins that reach no analog block (``clk``, ``rst_n``, ``enable``, ``fire``, the code, ``ready``, ``calibrated`` and the trim) now meet the d_cosim bridges directly, while every line between the sequencer and an analog block keeps its buffer. A fire run at tt fell from 464 s to 224 s with six runs sharing the machine, and its figures moved by less than 0.01 V and 0.02 % of residual.
+
 A mismatch sample voided by the operating point
    One of the ten mismatch samples of the fire bench stopped its first Newton pass on an overflow in the body term of a res_xhigh_po segment of the reference divider, which floats at the battery while the divider is off. Gmin stepping then found the right operating point and the run itself was good, but ngspice had printed an error. The decks now start the operating point with gmin stepping (``noopiter``), which gives the same point with no error.

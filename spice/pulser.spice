@@ -3,19 +3,14 @@
 .subckt pulser vbat vdd vss lin lout tx clk enable fire code2 code1 code0 rst_n ready calibrated
 + trim3 trim2 trim1 trim0
 
-* input buffers
-xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
-xbrst rst_n vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_2
-xben enable vss vss vdd vdd enable_b sky130_fd_sc_hd__buf_2
-xbfire fire vss vss vdd vdd fire_b sky130_fd_sc_hd__buf_2
-xbc2 code2 vss vss vdd vdd code2_b sky130_fd_sc_hd__buf_2
-xbc1 code1 vss vss vdd vdd code1_b sky130_fd_sc_hd__buf_2
-xbc0 code0 vss vss vdd vdd code0_b sky130_fd_sc_hd__buf_2
+* comparator decision into the logic
 xbcmp cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__buf_2
 
 * sequencer
-* the bridges are ideal, so standard-cell buffers on both sides give the real edges
-aadc [clk_b rst_b enable_b fire_b code2_b code1_b code0_b cmp_b]
+* the bridges are ideal, so every line between the logic and an analog block passes a
+* standard-cell buffer. The pins clk to code0 and ready to trim0 meet the bridges directly:
+* they reach no analog block, and a buffer on the clock pin alone took a third of the time points
+aadc [clk rst_n enable fire code2 code1 code0 cmp_b]
 + [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp] adc_logic
 .model adc_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-11 fall_delay=1e-11
 aseq [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp]
@@ -25,7 +20,7 @@ aseq [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp]
 adac [d_m1 d_m1_rec d_dsel1 d_dsel0 d_m2 d_m3_off d_m4_set d_m4_keep d_strobe d_ref_en d_ref_hold
 + d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0]
 + [s_m1 s_m1_rec s_dsel1 s_dsel0 s_m2 s_m3_off s_m4_set s_m4_keep s_strobe s_ref_en s_ref_hold
-+ s_ready s_calibrated s_trim3 s_trim2 s_trim1 s_trim0] dac_logic
++ ready calibrated trim3 trim2 trim1 trim0] dac_logic
 .model dac_logic dac_bridge out_low=0 out_high=1.8 out_undef=0 t_rise=1e-10 t_fall=1e-10
 
 * output buffers, logic to analog
@@ -40,12 +35,6 @@ xom4k s_m4_keep vss vss vdd vdd m4_keep sky130_fd_sc_hd__buf_2
 xostr s_strobe vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 xoren s_ref_en vss vss vdd vdd ref_en sky130_fd_sc_hd__buf_2
 xorh s_ref_hold vss vss vdd vdd ref_hold sky130_fd_sc_hd__buf_2
-xordy s_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
-xocal s_calibrated vss vss vdd vdd calibrated sky130_fd_sc_hd__buf_2
-xot3 s_trim3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xot2 s_trim2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xot1 s_trim1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xot0 s_trim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 
 * fine trim on the release of m1
 xfine m1_rec dsel1 dsel0 ref_en m1_late vdd vss delay_cell
