@@ -2,7 +2,7 @@
 
 .control
 set num_threads=1
-save tx_pad lin_pad lout_pad fire enable ready vdd_pin vbat_pin i(vil) i(vibat) i(vidd) xdut.xsw.g1 xdut.xsw.g4
+save tx_pad lin_pad lout_pad fire enable ready vdd_pin vbat_pin i(vil) i(vibat) i(vidd) xdut.m1_gate xdut.xsw.g4
 tran 1n 3600n
 let tx = v(tx_pad)
 let lin = v(lin_pad)
@@ -10,7 +10,7 @@ let lout = v(lout_pad)
 let il = i(vil)
 let ibat = i(vibat)
 let idd = i(vidd)
-let m1_gate = v(xdut.xsw.g1)
+let m1_gate = v(xdut.m1_gate)
 let m4_vgs = v(xdut.xsw.g4) - v(lout_pad)
 set wr_singlescale
 set wr_vecnames

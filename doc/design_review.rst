@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the requirements and the plan alone, with hand calculations and short phase-by-phase models. Each finding below has its failing case, the fix that was taken into the design, and the test or run that covers it. Findings DR1 to DR11 come from that review. R1 and R2 are cases from a second reading of the plan, and D1 and D2 were found while the first cut was built.
+The plan was reviewed before any design work by reading the requirements and the plan alone, with hand calculations and short phase-by-phase models. Each finding below has its failing case, the fix that was taken into the design, and the test or run that covers it. Findings DR1 to DR11 come from that review. R1 and R2 are cases from a second reading of the plan, D1 and D2 were found while the first cut was built, and D3 and D4 in the first corner runs.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,13 @@ The plan was reviewed before any design work by reading the requirements and the
      - A level shifter that is forced low without vdd draws current while its input is high, and M3 and the sample switch are on in idle.
      - The sequencer drives M3 as ``m3_off`` and the reference as ``ref_hold``, so every shifter input is low in idle and when disabled.
      - ``idle`` and ``disabled`` benches.
+   * - D3
+     - high
+     - The plan strobes the comparator a fixed delay after the end of recycle. After the release ``lin`` clamps, loses its current and rings down within 10 to 15 ns, so a strobe 16 ns late (the 1.8 V delay cell at ss_cold) reads a recycle 9 ns too short as too long, and the search settles 8.9 % off.
+     - The comparator clock is timed in the battery domain from the gate of M1 itself (``strobe_gate``), an RC delay of 7.3 ns at tt, and gated by the strobe window from the sequencer.
+     - ``fire`` at every corner and over the mismatch samples (``residual``, ``residual_mismatch``).
+   * - D4
+     - medium
+     - A 1.8 V current-starved delay cell for both fine bits of the trim spreads from 3 to 8 ns a step over the corners. At ff_hot its range of 9 ns leaves an 11 ns gap below the 20 ns bit, which the search cannot reach, and the residual reaches 8.3 %.
+     - The 10 ns bit is a half-clock tail of ``m1_rec`` taken from the falling clock edge. The delay cell keeps only the 5 ns bit.
+     - ``fire`` at every corner (``residual``). The sequencer testbench checks the tail on both clock edges and the recycle length of every trim.

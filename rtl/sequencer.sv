@@ -12,7 +12,7 @@ module sequencer #(
     input  logic       cmp,             // 1 = lin above reference (recycle too short)
     output logic       m1,
     output logic       m1_rec,
-    output logic [1:0] dsel,
+    output logic       dsel,
     output logic       m2,
     output logic       m3_off,
     output logic       m4_set,
@@ -181,6 +181,7 @@ module sequencer #(
     end
 
     // registers
+    logic m1_rec_q, m1_rec_half;
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
             act     <= 1'b0;
@@ -194,7 +195,7 @@ module sequencer #(
             step    <= 3'd0;
             kcal    <= 3'd0;
             m1      <= 1'b0;
-            m1_rec  <= 1'b0;
+            m1_rec_q <= 1'b0;
             m2      <= 1'b0;
             m3_off  <= 1'b0;
             m4_set  <= 1'b0;
@@ -212,7 +213,7 @@ module sequencer #(
             step    <= step_n;
             kcal    <= kcal_n;
             m1      <= m1_d;
-            m1_rec  <= m1_rec_d;
+            m1_rec_q <= m1_rec_d;
             m2      <= m2_d;
             m3_off  <= m3_off_d;
             m4_set  <= m4_set_d;
@@ -220,11 +221,18 @@ module sequencer #(
             strobe  <= strobe_d;
         end
 
+    // half a clock more recycle while trim bit 1 is clear, taken on the falling edge so
+    // that the or below has a steady high input across the rising edge that ends m1_rec_q
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) m1_rec_half <= 1'b0;
+        else         m1_rec_half <= m1_rec_q & ~trim_q[1];
+
+    assign m1_rec     = m1_rec_q | m1_rec_half;
     assign ref_en     = act;
     assign ref_hold   = busy;
     assign ready      = rdy;
     assign calibrated = done;
     assign trim       = trim_q;
-    assign dsel       = ~trim_q[1:0];
+    assign dsel       = ~trim_q[0];
 
 endmodule

@@ -14,20 +14,19 @@ aadc [clk rst_n enable fire code2 code1 code0 cmp_b]
 + [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp] adc_logic
 .model adc_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-11 fall_delay=1e-11
 aseq [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp]
-+ [d_m1 d_m1_rec d_dsel1 d_dsel0 d_m2 d_m3_off d_m4_set d_m4_keep d_strobe d_ref_en d_ref_hold
++ [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe d_ref_en d_ref_hold
 + d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=1e-10
-adac [d_m1 d_m1_rec d_dsel1 d_dsel0 d_m2 d_m3_off d_m4_set d_m4_keep d_strobe d_ref_en d_ref_hold
+adac [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe d_ref_en d_ref_hold
 + d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0]
-+ [s_m1 s_m1_rec s_dsel1 s_dsel0 s_m2 s_m3_off s_m4_set s_m4_keep s_strobe s_ref_en s_ref_hold
++ [s_m1 s_m1_rec s_dsel s_m2 s_m3_off s_m4_set s_m4_keep s_strobe s_ref_en s_ref_hold
 + ready calibrated trim3 trim2 trim1 trim0] dac_logic
 .model dac_logic dac_bridge out_low=0 out_high=1.8 out_undef=0 t_rise=1e-10 t_fall=1e-10
 
 * output buffers, logic to analog
 xom1 s_m1 vss vss vdd vdd m1 sky130_fd_sc_hd__buf_2
 xom1r s_m1_rec vss vss vdd vdd m1_rec sky130_fd_sc_hd__buf_2
-xods1 s_dsel1 vss vss vdd vdd dsel1 sky130_fd_sc_hd__buf_2
-xods0 s_dsel0 vss vss vdd vdd dsel0 sky130_fd_sc_hd__buf_2
+xods s_dsel vss vss vdd vdd dsel sky130_fd_sc_hd__buf_2
 xom2 s_m2 vss vss vdd vdd m2 sky130_fd_sc_hd__buf_2
 xom3 s_m3_off vss vss vdd vdd m3_off sky130_fd_sc_hd__buf_2
 xom4s s_m4_set vss vss vdd vdd m4_set sky130_fd_sc_hd__buf_2
@@ -36,15 +35,14 @@ xostr s_strobe vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 xoren s_ref_en vss vss vdd vdd ref_en sky130_fd_sc_hd__buf_2
 xorh s_ref_hold vss vss vdd vdd ref_hold sky130_fd_sc_hd__buf_2
 
-* fine trim on the release of m1
-xfine m1_rec dsel1 dsel0 ref_en m1_late vdd vss delay_cell
+* last 5 ns of the trim on the release of m1
+xfine m1_rec dsel ref_en m1_late vdd vss delay_cell
 xm1or m1 m1_late vss vss vdd vdd m1_any sky130_fd_sc_hd__or2_1
 
-* comparator strobe, 10 ns after the real release of m1
-* lin rings with its own capacitance and the inductor after the release, so a strobe
-* taken a clock later can read the wrong sign
+* comparator strobe, about 4 ns after m1 really turns off
+* lin swings down on its own ring after the release, so the sign of the residual is
+* only readable in the first few ns, and the strobe is timed from the gate of m1 itself
 xsgate m1_any strobe vss vss vdd vdd strobe_open sky130_fd_sc_hd__and2b_1
-xsdly strobe_open vss vdd ref_en strobe_late vdd vss delay_cell
 
 * level shifters
 xlu1 m1_any p_on p_on_b vdd vbat vss level_up
@@ -52,7 +50,8 @@ xlu2 m2 n_on n_on_b vdd vbat vss level_up
 xlu3 m3_off lo_off lo_off_b vdd vbat vss level_up
 xlu4 m4_set set set_b vdd vbat vss level_up
 xlu5 m4_keep keep clr vdd vbat vss level_up
-xlu6 strobe_late cmp_clk cmp_clk_b vdd vbat vss level_up
+xlu6 strobe_open window window_b vdd vbat vss level_up
+xstb window m1_gate cmp_clk vbat vss strobe_gate
 xlu7 ref_hold hold hold_b vdd vbat vss level_up
 
 * residual sense
@@ -60,7 +59,7 @@ xref ref_en hold vref vbat vss reference
 xcmp cmp_clk lin vref cmp vdd vbat vss comparator
 
 * power stage
-xsw p_on n_on lo_off set clr lin lout tx vbat vss switch_core
+xsw p_on n_on lo_off set clr lin lout tx vbat vss m1_gate switch_core
 
 * estimated wire loads
 cw_p_on p_on vss 40f
@@ -75,7 +74,8 @@ cw_cmp cmp vss 10f
 cw_m1_any m1_any vss 10f
 cw_m1_late m1_late vss 10f
 cw_strobe_open strobe_open vss 10f
-cw_strobe_late strobe_late vss 10f
+cw_window window vss 20f
+cw_m1_gate m1_gate vss 30f
 cw_lin lin vss 400f
 cw_lout lout vss 400f
 cw_tx tx vss 300f

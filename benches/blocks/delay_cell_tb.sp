@@ -2,7 +2,7 @@ delay_cell block bench: disabled, enabled, each setting on both edges, short pul
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt delay_cell in s1 s0 en out vdd vss
+.subckt delay_cell in s0 en out vdd vss
 .include ../../build/xschem/delay_cell.spice
 .ends delay_cell
 
@@ -22,24 +22,21 @@ vinsrc insrc 0 pwl(0n 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0 1250n 0 1250.2n 
 + 2150n 0 2150.2n {vdd} 2250n {vdd} 2250.2n 0 2400n 0 2400.2n {vdd} 2430n {vdd} 2430.2n 0
 + 2460n 0 2460.2n {vdd} 2560n {vdd} 2560.2n 0)
 vs0src s0src 0 pwl(0n 0 1500n 0 1500.2n {vdd} 1800n {vdd} 1800.2n 0 2100n 0 2100.2n {vdd})
-vs1src s1src 0 pwl(0n 0 1800n 0 1800.2n {vdd})
 vensrc ensrc 0 pwl(0n 0 1000n 0 1000.2n {vdd} 2650n {vdd} 2650.2n 0)
 rin insrc ina 50
 rs0 s0src s0a 50
-rs1 s1src s1a 50
 ren ensrc ena 50
 xbin ina 0 0 dd dd in sky130_fd_sc_hd__buf_2
 xbs0 s0a 0 0 dd dd s0 sky130_fd_sc_hd__buf_2
-xbs1 s1a 0 0 dd dd s1 sky130_fd_sc_hd__buf_2
 xben ena 0 0 dd dd en sky130_fd_sc_hd__buf_2
 
-xdut in s1 s0 en out dd_dut 0 delay_cell
+xdut in s0 en out dd_dut 0 delay_cell
 
 * next stage: one standard-cell input and a short wire
 xload out 0 0 dd dd load_out sky130_fd_sc_hd__inv_1
 cwire out 0 3f
 
-.save v(in) v(out) v(s0) v(s1) v(en) v(xdut.bias) v(xdut.bias_p) i(vidd)
+.save v(in) v(out) v(s0) v(en) v(xdut.bias) v(xdut.bias_p) i(vidd)
 
 * disabled: output held low, leakage only
 .meas tran out_disabled_max_v max v(out) from=0 to=1000n
@@ -56,7 +53,7 @@ cwire out 0 3f
 .meas tran bias_p_100 find v(xdut.bias_p) at=1100n
 .meas tran bias_p_drift_after_100ns_mv param='(bias_p_v-bias_p_100)*1e3'
 
-* delays from in to out at vdd/2, (s1 s0) = 00, 01, 10, 11
+* delays from in to out at vdd/2, s0 = 0, 1, 0, 1
 .meas tran t_0_rise trig v(in) val='vdd/2' td=1200n rise=1 targ v(out) val='vdd/2' td=1200n rise=1
 .meas tran delay_0_rise_ns param='t_0_rise*1e9'
 .meas tran t_0_fall trig v(in) val='vdd/2' td=1200n fall=1 targ v(out) val='vdd/2' td=1200n fall=1
@@ -65,27 +62,27 @@ cwire out 0 3f
 .meas tran delay_1_rise_ns param='t_1_rise*1e9'
 .meas tran t_1_fall trig v(in) val='vdd/2' td=1500n fall=1 targ v(out) val='vdd/2' td=1500n fall=1
 .meas tran delay_1_fall_ns param='t_1_fall*1e9'
-.meas tran t_2_rise trig v(in) val='vdd/2' td=1800n rise=1 targ v(out) val='vdd/2' td=1800n rise=1
-.meas tran delay_2_rise_ns param='t_2_rise*1e9'
-.meas tran t_2_fall trig v(in) val='vdd/2' td=1800n fall=1 targ v(out) val='vdd/2' td=1800n fall=1
-.meas tran delay_2_fall_ns param='t_2_fall*1e9'
-.meas tran t_3_rise trig v(in) val='vdd/2' td=2100n rise=1 targ v(out) val='vdd/2' td=2100n rise=1
-.meas tran delay_3_rise_ns param='t_3_rise*1e9'
-.meas tran t_3_fall trig v(in) val='vdd/2' td=2100n fall=1 targ v(out) val='vdd/2' td=2100n fall=1
-.meas tran delay_3_fall_ns param='t_3_fall*1e9'
+.meas tran t_0b_rise trig v(in) val='vdd/2' td=1800n rise=1 targ v(out) val='vdd/2' td=1800n rise=1
+.meas tran delay_0_again_rise_ns param='t_0b_rise*1e9'
+.meas tran t_0b_fall trig v(in) val='vdd/2' td=1800n fall=1 targ v(out) val='vdd/2' td=1800n fall=1
+.meas tran delay_0_again_fall_ns param='t_0b_fall*1e9'
+.meas tran t_1b_rise trig v(in) val='vdd/2' td=2100n rise=1 targ v(out) val='vdd/2' td=2100n rise=1
+.meas tran delay_1_again_rise_ns param='t_1b_rise*1e9'
+.meas tran t_1b_fall trig v(in) val='vdd/2' td=2100n fall=1 targ v(out) val='vdd/2' td=2100n fall=1
+.meas tran delay_1_again_fall_ns param='t_1b_fall*1e9'
 
-* output edges at the slowest setting
+* output edges at the slow setting
 .meas tran t_out_rise trig v(out) val='0.1*vdd' td=2100n rise=1 targ v(out) val='0.9*vdd' td=2100n rise=1
 .meas tran out_rise_ns param='t_out_rise*1e9'
 .meas tran t_out_fall trig v(out) val='0.9*vdd' td=2100n fall=1 targ v(out) val='0.1*vdd' td=2100n fall=1
 .meas tran out_fall_ns param='t_out_fall*1e9'
 
 * select changes while in is low
-.meas tran out_select_01_max_v max v(out) from=1400n to=1549n
-.meas tran out_select_10_max_v max v(out) from=1700n to=1849n
-.meas tran out_select_11_max_v max v(out) from=2000n to=2149n
+.meas tran out_select_1_max_v max v(out) from=1400n to=1549n
+.meas tran out_select_0_max_v max v(out) from=1700n to=1849n
+.meas tran out_select_1_again_max_v max v(out) from=2000n to=2149n
 
-* 30 ns pulse and 30 ns gap at the slowest setting
+* 30 ns pulse and 30 ns gap at the slow setting
 .meas tran out_short_max_v max v(out) from=2400n to=2455n
 .meas tran t_short_high trig v(out) val='vdd/2' td=2390n rise=1 targ v(out) val='vdd/2' td=2390n fall=1
 .meas tran out_short_high_ns param='t_short_high*1e9'

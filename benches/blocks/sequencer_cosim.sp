@@ -1,7 +1,7 @@
 JESPER sequencer in d_cosim (Icarus): port order, bit order and phase timing check
 * run from the repository root after make rtl, as ngspice -b benches/blocks/sequencer_cosim.sp
 * cmp is 1 at the sense clocks of pulses 1 and 3, so the trim in force steps through
-* 1000, 0100, 0110 and ends at 0101, and every trim and dsel bit is told apart
+* 1000, 0100, 0110 and ends at 0101, and every trim bit and dsel are told apart
 
 * the analysis comes from the .tran card: a run command in .control would start it again,
 * and d_cosim then refuses the finished vvp and ngspice hangs
@@ -29,14 +29,14 @@ ain [clk rst_n en fire code2 code1 code0 cmp]
 
 * vectors map most significant bit first
 aseq [d_clk d_rst_n d_en d_fire d_code2 d_code1 d_code0 d_cmp]
-+    [d_m1 d_m1_rec d_dsel1 d_dsel0 d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
++    [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
 +     d_ref_en d_ref_hold d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0]
 +    seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["build/sequencer.vvp"] delay=1e-10
 
-aout [d_m1 d_m1_rec d_dsel1 d_dsel0 d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
+aout [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
 +     d_ref_en d_ref_hold d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0]
-+    [m1 m1_rec dsel1 dsel0 m2 m3_off m4_set m4_keep strobe
++    [m1 m1_rec dsel m2 m3_off m4_set m4_keep strobe
 +     ref_en ref_hold ready calibrated trim3 trim2 trim1 trim0] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1e-11 t_fall=1e-11
 
@@ -67,10 +67,9 @@ aout [d_m1 d_m1_rec d_dsel1 d_dsel0 d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
 .meas tran trim2_end     find v(trim2) at=3.65u
 .meas tran trim1_end     find v(trim1) at=3.65u
 .meas tran trim0_end     find v(trim0) at=3.65u
-.meas tran dsel1_end     find v(dsel1) at=3.65u
-.meas tran dsel0_end     find v(dsel0) at=3.65u
+.meas tran dsel_end      find v(dsel) at=3.65u
 .meas tran refen_end     find v(ref_en) at=3.65u
-.meas tran dsel_reset    find v(dsel1) at=40n
+.meas tran dsel_reset    find v(dsel) at=40n
 
 .control
 set num_threads=1

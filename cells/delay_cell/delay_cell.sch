@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=in}
-C {ipin.sym} -400 -570 0 0 {name=p2 lab=s1}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=s0}
 C {ipin.sym} -400 -510 0 0 {name=p4 lab=en}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=out}
@@ -106,17 +105,7 @@ C {lab_pin.sym} 1480 -260 0 0 {name=l57 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 1520 -230 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -260 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {minimum, plate floats when off} 1610 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -90 0 0 {name=C3 model=cap_mim_m3_1 W=2.84 L=2.84 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1500 -120 0 1 {name=l60 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 1500 -60 0 1 {name=l61 sig_type=std_logic lab=plate1}
-T {two units of C2} 1610 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 80 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 50 0 1 {name=l62 sig_type=std_logic lab=plate1}
-C {lab_pin.sym} 1480 80 0 0 {name=l63 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1520 110 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 80 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {minimum, plate floats when off} 1610 70 0 0 0.2 0.2 {}
-T {change s0 and s1 only while in is low} 1460 230 0 0 0.2 0.2 {}
+T {change s0 only while in is low} 1460 230 0 0 0.2 0.2 {}
 T {a plate switched with the ramp high pulls the ramp down} 1460 255 0 0 0.2 0.2 {}
 T {a pulse on in shorter than the delay is absorbed} 1960 430 0 0 0.2 0.2 {}
 T {output} 1960 -690 0 0 0.35 0.35 {}

@@ -14,9 +14,10 @@ C {iopin.sym} -300 -220 0 0 {name=p106 lab=lout}
 C {iopin.sym} -300 -190 0 0 {name=p107 lab=tx}
 C {iopin.sym} -300 -160 0 0 {name=p108 lab=vbat}
 C {iopin.sym} -300 -130 0 0 {name=p109 lab=vss}
+C {opin.sym} -300 -100 0 0 {name=p110 lab=m1_gate}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=500 nf=50 mult=5 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=lin}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=m1_gate}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vbat}
 T {m1 2.5 ohm at tt, 2.7 ohm ss_cold} 60 40 0 0 0.2 0.2 {}
@@ -122,13 +123,13 @@ C {lab_pin.sym} 340 600 0 0 {name=l74 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 380 630 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 600 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 600 0 0 {name=M24 L=0.5 W=200 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l77 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 740 630 0 1 {name=l77 sig_type=std_logic lab=m1_gate}
 C {lab_pin.sym} 700 600 0 0 {name=l78 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 740 570 0 1 {name=l79 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 740 600 0 1 {name=l80 sig_type=std_logic lab=vbat}
 T {m1 off within 3 ns} 780 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 600 0 0 {name=M25 L=0.5 W=80 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 570 0 1 {name=l81 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1100 570 0 1 {name=l81 sig_type=std_logic lab=m1_gate}
 C {lab_pin.sym} 1060 600 0 0 {name=l82 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1100 630 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 600 0 1 {name=l84 sig_type=std_logic lab=vss}
@@ -145,13 +146,13 @@ C {lab_pin.sym} 1820 630 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 600 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=M32 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l93 sig_type=std_logic lab=s1}
-C {lab_pin.sym} -20 800 0 0 {name=l94 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -20 800 0 0 {name=l94 sig_type=std_logic lab=m1_gate}
 C {lab_pin.sym} 20 770 0 1 {name=l95 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 20 800 0 1 {name=l96 sig_type=std_logic lab=vbat}
 T {strong pull-up, trips high} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 800 0 0 {name=M33 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 770 0 1 {name=l97 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 340 800 0 0 {name=l98 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 340 800 0 0 {name=l98 sig_type=std_logic lab=m1_gate}
 C {lab_pin.sym} 380 830 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 800 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {m1 seen off above 2.6 v} 420 840 0 0 0.2 0.2 {}

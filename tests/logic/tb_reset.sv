@@ -9,7 +9,7 @@ module tb_reset;
     logic [2:0] code;
     wire        m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe;
     wire        ref_en, ref_hold, ready, calibrated;
-    wire  [1:0] dsel;
+    wire        dsel;
     wire  [3:0] trim;
 
     sequencer dut (
@@ -20,15 +20,15 @@ module tb_reset;
 
     always #(T / 2) clk = ~clk;
 
-    wire [16:0] outputs = {m1, m1_rec, dsel, m2, m3_off, m4_set, m4_keep, strobe,
+    wire [15:0] outputs = {m1, m1_rec, dsel, m2, m3_off, m4_set, m4_keep, strobe,
                            ref_en, ref_hold, ready, calibrated, trim};
 
     // m1 m1_rec dsel m2 m3_off m4_set m4_keep strobe ref_en ref_hold ready calibrated trim
-    localparam logic [16:0] IDLE = {2'b00, 2'b11, 13'b0};
+    localparam logic [15:0] IDLE = {2'b00, 1'b1, 13'b0};
 
-    function automatic int unknown_bits(input logic [16:0] value);
+    function automatic int unknown_bits(input logic [15:0] value);
         int count = 0;
-        for (int i = 0; i < 17; i++)
+        for (int i = 0; i < 16; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
         return count;
     endfunction

@@ -7,7 +7,7 @@ module tb_sequencer;
     logic [2:0] code = 3'd6;
     wire        m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe;
     wire        ref_en, ref_hold, ready, calibrated;
-    wire [1:0]  dsel;
+    wire        dsel;
     wire [3:0]  trim;
 
     sequencer dut (
@@ -57,7 +57,8 @@ module tb_sequencer;
         R = k - 2*t[3] - t[2] - 1;
         if (R < 0) R = 0;
         o[6] = (i < k) || (i >= k+9 && i < k+9+R);   // m1
-        o[5] = (i >= k+9 && i < k+9+R);               // m1_rec
+        // m1_rec, with its half-clock tail while trim bit 1 is clear
+        o[5] = (i >= k+9 && i < k+9+R) || (R > 0 && !t[1] && i == k+9+R);
         o[4] = (i >= k && i <= k+8);                  // m2
         o[3] = (i >= k && i <= k+8);                  // m3_off
         o[2] = (i == k-2);                            // m4_set
@@ -98,9 +99,20 @@ module tb_sequencer;
             end else begin
                 check(got == 7'd0 && !ref_hold, "idle outputs");
             end
-            check(dsel === ~trim[1:0], "dsel = ~trim[1:0]");
+            check(dsel === ~trim[0], "dsel = ~trim[0]");
             if (!ref_en) check(!ready && !ref_hold && trim == 0 && !calibrated,
                                "disabled: ready, ref_hold, trim, calibrated at 0");
+        end
+    end
+
+    // the tail of m1_rec ends on the falling edge
+    always @(negedge clk) begin : half_monitor
+        integer R;
+        #1;
+        if (rst_n && n >= 0 && n < 2*kk + 11) begin
+            R = kk - 2*tif[3] - tif[2] - 1;
+            if (R < 0) R = 0;
+            check(m1_rec === (n >= kk+9 && n < kk+9+R), "m1_rec low half a clock after its tail");
         end
     end
 
@@ -151,7 +163,7 @@ module tb_sequencer;
         // Reset values (no initial values in the RTL: X until reset).
         #(3*T + 3);
         check({m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe, ref_en, ref_hold,
-               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 2'b11,
+               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 1'b1,
               "reset values");
         #(2.3) rst_n = 1'b1;
         #(5*T);
@@ -261,7 +273,7 @@ module tb_sequencer;
         @(negedge ref_hold);
         tl = $realtime;
         #(3*T);
-        check(!ready && !ref_en && trim == 0 && !calibrated && dsel == 2'b11,
+        check(!ready && !ref_en && trim == 0 && !calibrated && dsel == 1'b1,
               "disabled after the pulse in progress");
         expect_ready_back = 1'b1;
         // Enable low and high again inside a pulse still restarts the search.
@@ -288,7 +300,7 @@ module tb_sequencer;
         rst_n = 1'b0;
         #0.5;
         check({m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe, ref_en, ref_hold,
-               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 2'b11,
+               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 1'b1,
               "reset during a pulse: all idle at once");
         n = -1;
         #(3*T) rst_n = 1'b1;
@@ -301,13 +313,13 @@ module tb_sequencer;
         $display("reset release to ready with enable high: %0.1f ns", $realtime - tl);
         check($realtime - tl > 32*T && $realtime - tl < 1000.0, "ready after reset with enable high");
 
-        // Recycle length identity: R*20 + 5 + 5*dsel = 20k - trim when R > 0.
+        // Recycle length identity: R*20, the 10 ns tail, 5 + 5*dsel = 20k - trim when R > 0.
         for (int k = 2; k <= 6; k++)
             for (int t = 0; t < 16; t++) begin
                 tt = t[3:0];
                 R  = k - 2*tt[3] - tt[2] - 1;
                 if (R >= 0)
-                    check(R*20 + 5 + 5*(3 - 2*tt[1] - tt[0]) == 20*k - trim_ns(tt),
+                    check(R*20 + 10*(1 - tt[1]) + 5 + 5*(1 - tt[0]) == 20*k - trim_ns(tt),
                           "recycle length identity");
             end
 

@@ -12,17 +12,23 @@ JESPER is a transmit pulser macro in SKY130 for a battery-powered ultrasound pat
    |   drivers with non-overlap                  |                 |
    |   bootstrap: boot cap, diode, floating      |---- tx ---- 120 pF transducer
    |   latch, cascoded set and clear             |
-   +----^-------^-------^------^------^----------+
-        |p_on   |n_on   |lo_off|set   |clr
-   +----+-------+-------+------+------+---+   +-------------+   +-----------+
-   | level_up x7 (1.8 V to battery)       |   | comparator  |<--| reference |
-   +----^-------------------------------^-+   | lin vs vref |   | 0.9 vbat, |
-        |        +------------+         |     +------+------+   | S/H       |
-        |        | delay_cell |  fine trim and strobe |          +-----------+
-        |        +-----^------+         |            | cmp
-   +----+--------------+----------------+------------v-----------+
+   +----^-------^-------^------^------^-------+--+
+        |p_on   |n_on   |lo_off|set   |clr    | m1_gate
+        |       |       |      |      |  +----v--------+   +-----------+
+        |       |       |      |      |  | strobe_gate |   | reference |
+        |       |       |      |      |  | RC from M1  |   | 0.9 vbat, |
+        |       |       |      |      |  | off, window |   | S/H       |
+        |       |       |      |      |  +----+--------+   +-----+-----+
+        |       |       |      |      |       | strobe           | vref
+   +----+-------+-------+------+------+--+ +-v------------------v-+
+   | level_up x7 (1.8 V to battery)      | | comparator, lin vs   |
+   +----^-------------------------^------+ | vref                 |
+        |   +------------+        | window +----------+-----------+
+        |   | delay_cell | last 5 ns of trim           | cmp
+        |   +-----^------+        |                    |
+   +----+---------+---------------+--------------------v---------+
    | sequencer (SystemVerilog): synchronisers, ready, phases,    |
-   | 4-bit trim search                                           |
+   | 4-bit trim search (10 ns bit on the falling clock edge)     |
    +---^-------^--------^--------^--------^----------------------+
       clk    enable    fire    code[2:0] rst_n
 ```
