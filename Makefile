@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists rtl logic deps test signoff pulse check clean
+.PHONY: all netlists rtl logic deps test signoff pulse crossed check clean
 
 all: netlists rtl
 
@@ -51,6 +51,10 @@ signoff: all
 pulse: deps all
 	signoff sim $(CONFIG) fire --corner $(CORNER) --samples 0
 	$(PYTHON) -m jesper.plot build/signoff/jesper.sim.fire/spec/fire/$(CORNER)/fire.txt doc/fire_$(CORNER).png
+
+# block benches at crossed corners, outside CI; figures in build/crossed/figures.csv
+crossed: netlists
+	$(PYTHON) benches/crossed/run.py
 
 check: all test signoff
 

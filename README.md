@@ -95,7 +95,7 @@ A fire run simulates 3.6 us and took 495 s of one core at tt in that run, with e
 | `jesper/` | measurements that the benches call after a run, and the plot |
 | `tests/` | pytest tests of the measurements, and the sequencer's Icarus testbench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, crossed corners |
 
 ## Tools
 
@@ -110,4 +110,4 @@ make pulse      # fires five pulses at tt and writes doc/fire_tt.png
 make check      # builds, runs the tests and the whole sign-off
 ```
 
-`make test` runs the pytest tests alone, `make logic` the sequencer's Icarus testbench, and `CORNER=ss_cold make pulse` fires at another corner.
+`make test` runs the pytest tests alone, `make logic` the sequencer's Icarus testbench, `CORNER=ss_cold make pulse` fires at another corner, and `make crossed` runs the block benches at the crossed corners of `doc/crossed_corners.rst`.
