@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reading the requirements and the
    * - DR9
      - medium
      - About 21 whole-circuit runs and planted faults aimed at three-corner rows push CI past 30 minutes.
-     - Faults will aim at ``function_tt``. A fire run at tt took 495 s of one core in the CI run named in the README, not the 4 minutes planned, and that whole CI run 26 minutes on 8 cores.
+     - Faults will aim at ``function_tt``. The logic pins that reach no analog block meet the sequencer bridges without buffers. A fire run at tt took 253 s of one core in the CI run named in the README, against the 4 minutes planned, and that whole CI run 16 minutes on 8 cores.
      - ``.ci/run`` prints its wall time. Faults are not built yet and are listed in ``signoff/pending``.
    * - DR10
      - low

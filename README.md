@@ -35,33 +35,33 @@ JESPER is a transmit pulser macro in SKY130 for a battery-powered ultrasound pat
 
 ## Results
 
-The figures below come from the `signoff run signoff/jesper.toml` inside `.ci/run` on commit 4f338b3, in a fresh clone on 2026-12-19, on the schematic netlists (no layout yet). The whole pulser runs as transistors with the sequencer in d_cosim, at the three corners of the specification (tt: 1.8 V, 3.6 V, 27 C; ss_cold: 1.62 V, 3.24 V, 0 C; ff_hot: 1.98 V, 3.96 V, 70 C).
+The figures below come from the `signoff run signoff/jesper.toml` inside `.ci/run` on commit 30329f3, in a fresh clone on 2026-12-20, on the schematic netlists (no layout yet). The whole pulser runs as transistors with the sequencer in d_cosim, at the three corners of the specification (tt: 1.8 V, 3.6 V, 27 C; ss_cold: 1.62 V, 3.24 V, 0 C; ff_hot: 1.98 V, 3.96 V, 70 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | good pulses of five (`fire`) | 5 | 5 | 5 | 5 | met |
-| calibrated peak on tx, code 6, 120 pF (`fire`) | 5.0 to 8.5 V | 6.65 V | 6.02 V | 7.26 V | met |
-| energy per calibrated pulse (`fire`) | 0.45 C·Vpk² | 0.264 | 0.264 | 0.273 | met, stretch 0.30 met at tt |
-| residual after calibration (`fire`) | 8 % | 3.9 % | 8.9 % | 8.3 % | met at tt only, pending |
-| residual, 10 mismatch samples at tt (`fire`) | 8 % | 0.1 to 5.1 % | | | met |
-| enable to ready (`fire`) | 1000 ns | 661 ns | 661 ns | 660 ns | met |
-| good pulses, fires 24 clocks apart (`fire_fast`) | 5 | 5 | | | met |
-| residual, fires 24 clocks apart (`fire_fast`) | 8 % | 2.9 % | | | met |
+| calibrated peak on tx, code 6, 120 pF (`fire`) | 5.0 to 8.5 V | 6.66 V | 6.01 V | 7.26 V | met |
+| energy per calibrated pulse (`fire`) | 0.45 C·Vpk² | 0.265 | 0.264 | 0.269 | met, stretch 0.30 met at tt |
+| residual after calibration (`fire`) | 8 % | 0.37 % | 1.76 % | 0.69 % | met |
+| residual, 10 mismatch samples at tt (`fire`) | 8 % | 0.02 to 2.42 % | | | met |
+| enable to ready (`fire`) | 1000 ns | 660 ns | 660 ns | 660 ns | met |
+| good pulses, fires 24 clocks apart (`fire_fast`) | 5 | 5 | 5 | 5 | met |
+| residual, fires 24 clocks apart (`fire_fast`) | 8 % | 1.52 % | 3.14 % | 2.17 % | met |
 | largest drain-source voltage, 96 pF (`stress`) | 10.0 V | 7.85 V | 7.05 V | 8.62 V | met |
-| largest gate-source voltage, 96 pF (`stress`) | 5.5 V | 4.29 V | 3.97 V | 4.65 V | met |
-| largest drain-source voltage, fires 24 clocks apart (`stress_fast`) | 10.0 V | 7.82 V | 7.06 V | 8.67 V | met |
-| largest gate-source voltage, fires 24 clocks apart (`stress_fast`) | 5.5 V | 4.29 V | 3.97 V | 4.65 V | met |
-| devices beyond their kit rating (`stress`) | 0 | 2 | 0 | 214 | pending |
+| largest gate-source voltage, 96 pF (`stress`) | 5.5 V | 4.29 V | 3.97 V | 4.61 V | met |
+| largest drain-source voltage, fires 24 clocks apart (`stress_fast`) | 10.0 V | 7.82 V | 7.05 V | 8.67 V | met |
+| largest gate-source voltage, fires 24 clocks apart (`stress_fast`) | 5.5 V | 4.29 V | 3.97 V | 4.61 V | met |
+| devices beyond their kit rating (`stress`) | 0 | 1 | 0 | 111 | pending |
 | disabled battery current (`disabled`) | 0.5 uA | | | 0.011 uA | met |
 | idle battery current (`idle`) | 25 uA | 7.2 uA | | | met |
-| battery current with vdd absent (`power_up`) | 0.5 uA | 0.096 uA | 0.094 uA | 0.110 uA | met |
+| battery current with vdd absent (`power_up`) | 0.5 uA | 0.096 uA | 0.094 uA | 0.112 uA | met |
 | inductor current during power-up (`power_up`) | 1 mA | 0.061 mA | 0.088 mA | 0.030 mA | met |
 | sequencer testbench failures (`logic`) | 0 | 0 | | | met |
 | unknown outputs after reset (`logic`) | 0 | 0 | | | met |
 
-The same runs print, at tt, an M4 gate drive of 2.73 V at the top of the calibrated pulse (2.33 V at ss_cold), a pulse width of 170 ns at 10 % of the peak, and at 96 pF about 16 ns a pulse with `lout` and `tx` below -0.3 V at the end of transfer. The energy figure leaves out the sequencer, which draws nothing in d_cosim. The rows that are still open, and every part not built yet (the model, the OpenROAD flow, the layout, the planted faults, the datasheet), are listed with their reasons in `signoff/pending`.
+The same runs print, at tt, an M4 gate drive of 2.73 V at the top of the calibrated pulse (2.33 V at ss_cold), a pulse width of 170 ns at 10 % of the peak, and at 96 pF about 16 ns a pulse with `lout` and `tx` below -0.3 V at the end of transfer. The energy figure leaves out the sequencer, which draws nothing in d_cosim. The devices beyond their rating at ff_hot are the 1.8 V devices of the logic on the specification's 1.98 V supply, above the kit's 1.95 V for them. The rows that are still open, and every part not built yet (the model, the OpenROAD flow, the layout, the planted faults, the datasheet), are listed with their reasons in `signoff/pending`. The crossed corners of `doc/crossed_corners.rst` were simulated once outside CI.
 
-A fire run simulates 3.6 us and took 495 s of one core at tt in that run, with eight runs sharing the machine, against the 4 minutes planned. About 45 time points fall on each clock edge, so the 50 MHz clock sets most of the cost. The whole `.ci/run` took 26 minutes (1546 s) on 8 cores.
+A fire run simulates 3.6 us and took 253 s of one core at tt in that run, with eight runs sharing the machine, against the 4 minutes planned. The whole `.ci/run` took 16 minutes (951 s) on 8 cores.
 
 ![tx, lin and the inductor current of the tt fire run](doc/fire_tt.png)
 
