@@ -39,9 +39,9 @@ xorh s_ref_hold vss vss vdd vdd ref_hold sky130_fd_sc_hd__buf_2
 xfine m1_rec dsel ref_en m1_late vdd vss delay_cell
 xm1or m1 m1_late vss vss vdd vdd m1_any sky130_fd_sc_hd__or2_1
 
-* comparator strobe, about 4 ns after m1 really turns off
-* lin swings down on its own ring after the release, so the sign of the residual is
-* only readable in the first few ns, and the strobe is timed from the gate of m1 itself
+* comparator strobe, about 7 ns after m1 really turns off
+* lin clamps and then rings down after the release, so the sign of the residual is only
+* readable for about 10 ns, and the strobe is timed from the gate of m1 itself
 xsgate m1_any strobe vss vss vdd vdd strobe_open sky130_fd_sc_hd__and2b_1
 
 * level shifters
