@@ -25,7 +25,7 @@ A mismatch sample voided by the operating point
    One of the ten mismatch samples of the fire bench stopped its first Newton pass on an overflow in the body term of a res_xhigh_po segment of the reference divider, which floats at the battery while the divider is off. Gmin stepping then found the right operating point and the run itself was good, but ngspice had printed an error. The decks now start the operating point with gmin stepping (``noopiter``), which gives the same point with no error.
 
 Residual out of its limit at ss_cold and ff_hot
-   The first corner runs left 8.9 % of residual at ss_cold and 8.3 % at ff_hot, against 3.9 % at tt. Two causes were found in the search decisions of those runs. At ss_cold the comparator was clocked 16 ns after the release, through the second delay cell, which runs 70 % slow there. By then ``lin`` had been clamped one diode above the battery, had lost its current and was ringing down through its own 8 pF, so a recycle 9 ns too short read as too long. At ff_hot the 5 ns steps of the delay cell had shrunk to 3 ns, so its whole range of 9 ns left a gap of 11 ns below the 20 ns bit, and the search could not reach the best trim. Each ns of strobe or recycle error costs 0.12 to 0.15 mA, so both causes map straight into residual.
+   The first corner runs left 8.9 % of residual at ss_cold and 8.3 % at ff_hot, against 3.9 % at tt. Two causes were found in the search decisions of those runs. At ss_cold the comparator was clocked 16 ns after the release, through the second delay cell, which runs 70 % slow there. By then ``lin`` had been clamped one diode above the battery, had lost its current and was ringing down through its own 8 pF, so a recycle about 10 ns too short read as too long. At ff_hot the 5 ns steps of the delay cell had shrunk to 3 ns, so its whole range of 9 ns left a gap of 11 ns below the 20 ns bit, and the search could not reach the best trim. Each ns of strobe or recycle error costs 0.12 to 0.15 mA, so both causes map straight into residual.
 
-   The comparator is now clocked from the gate of M1 itself. The new leaf ``strobe_gate`` senses that gate where M1 turns off, delays it through a res_xhigh_po and cap_mim_m3_1 RC in the battery domain, and gates it with the strobe window, so the strobe comes 7.3 ns after the release at tt, 9.6 ns at ss_cold and 5.4 ns at ff_hot. The 10 ns bit of the trim is now taken from the falling clock edge as a half-clock tail on ``m1_rec``, and the delay cell keeps only the 5 ns bit, so the largest gap at any corner is one step of the delay cell. The sign-off run of ``.ci/run`` on commit 30329f3 then gave 0.37 % at tt, 1.76 % at ss_cold, 0.69 % at ff_hot, and at most 2.42 % over the ten mismatch samples.
+   The comparator is now clocked from the gate of M1 itself. The new leaf ``strobe_gate`` senses that gate where M1 turns off, delays it through a res_xhigh_po and cap_mim_m3_1 RC in the battery domain, and gates it with the strobe window. In fire runs that saved the comparator clock, the strobe came 7.3 ns after the release at tt, 9.6 ns at ss_cold and 5.4 ns at ff_hot. The 10 ns bit of the trim is now taken from the falling clock edge as a half-clock tail on ``m1_rec``, and the delay cell keeps only the 5 ns bit, so the largest gap at any corner is one step of the delay cell. The sign-off run of ``.ci/run`` on commit 30329f3 then gave 0.37 % at tt, 1.76 % at ss_cold, 0.69 % at ff_hot, and at most 2.42 % over the ten mismatch samples.
 
