@@ -1,9 +1,3 @@
-"""Block benches at corners crossed beyond the three of the sign-off.
-
-Each bench in benches/blocks is run once a corner in build/crossed/<bench>/<corner>, with the
-kit's typical .lib call replaced by the corner's own model set, supplies and temperature.
-The figures each run prints are gathered into build/crossed/figures.csv.
-"""
 import csv
 import os
 import re
