@@ -40,24 +40,110 @@ module tb_sequencer;
         return k - 1 - 2*t[3] - t[2];
     endfunction
 
-    // largest trim at or below the best one that leaves a recycle at code k
-    function automatic int best_reachable(input int k, input real best);
+    // lossy LC model of one pulse
+    localparam real VBAT         = 3.6;
+    localparam real INDUCTANCE   = 27.0e-6;
+    localparam real Q_INDUCTOR   = 16.0;
+    localparam real CAPACITANCE  = 120.0e-12;
+    localparam real R_SWITCH     = 2.8;
+    localparam real R_BATTERY    = 0.1;
+    localparam real FINE_DELAY   = 5.0;      // ns added by the delay cell while dsel is high
+    localparam real DRIVER_DELAY = 3.0;      // ns, release of M1 later than its turn-on
+    localparam real THRESHOLD    = 0.1e-3;   // A, residual read as too short above this
+
+    // model variant in force
+    real vbat = VBAT, inductance = INDUCTANCE, driver_delay = DRIVER_DELAY;
+
+    // the inductor loss follows from its Q at resonance with the transducer, and every phase
+    // uses the same loop resistance of two closed switches and the battery
+    function automatic real loop_resistance(input real l);
+        return $sqrt(l / CAPACITANCE) / Q_INDUCTOR + 2.0 * R_SWITCH + R_BATTERY;
+    endfunction
+
+    // inductor current at the release of M1, positive while still flowing back to the battery
+    function automatic real residual(input real charge_ns, input real transfer_ns,
+                                     input real recycle_ns, input real v, input real l,
+                                     input real delay_ns);
+        real r, tau, drive, i1, alpha, wd, t, j0, tr;
+        r     = loop_resistance(l);
+        tau   = l / r;
+        drive = v / r;
+
+        // charge from the battery
+        i1 = drive * (1.0 - $exp(-charge_ns * 1.0e-9 / tau));
+
+        // transfer, capacitor from 0 V
+        alpha = r / (2.0 * l);
+        wd    = $sqrt(1.0 / (l * CAPACITANCE) - alpha * alpha);
+        t     = transfer_ns * 1.0e-9;
+        j0    = -i1 * $exp(-alpha * t) * ($cos(wd * t) - alpha / wd * $sin(wd * t));
+
+        // recycle into the battery
+        if (recycle_ns <= 0.0) return j0;
+        tr = (recycle_ns + delay_ns) * 1.0e-9;
+        return (j0 + drive) * $exp(-tr / tau) - drive;
+    endfunction
+
+    // recycle in ns with the tail and the fine delay, none when no whole clock is left
+    function automatic real recycle_time(input int k, input logic [3:0] t);
+        if (whole_recycle(k, t) < 1) return 0.0;
+        return (k - 1) * T + T / 2 + FINE_DELAY - trim_ns(t);
+    endfunction
+
+    function automatic real model_residual(input int k, input logic [3:0] t);
+        return residual(k * T, 9 * T, recycle_time(k, t), vbat, inductance, driver_delay);
+    endfunction
+
+    // largest trim that leaves a recycle at code k and that the comparator reads as not too short
+    function automatic int best_trim(input int k);
         int found = 0;
         for (int t = 0; t < 16; t++)
-            if (whole_recycle(k, t[3:0]) >= 1 && trim_ns(t[3:0]) <= best && trim_ns(t[3:0]) > found)
+            if (whole_recycle(k, t[3:0]) >= 1 && model_residual(k, t[3:0]) <= THRESHOLD
+                && trim_ns(t[3:0]) > found)
                 found = trim_ns(t[3:0]);
         return found;
     endfunction
 
+    task automatic use_variant(input real v, input real l, input real delay_ns);
+        vbat         = v;
+        inductance   = l;
+        driver_delay = delay_ns;
+    endtask
+
     // comparator model
     // clocked once the window is open and M1 is off, it reads too long (0) when no release
     // of M1 came before in the pulse, because lin then still sits at ground behind M2, and
-    // otherwise too short (1) when the trim in force exceeds tstar
-    real tstar = 37.0;
+    // otherwise too short (1) when the residual from the phase lengths is above the threshold
     bit  transfer_seen = 1'b0, recycled = 1'b0;
     int  windows = 0, comparator_clocks = 0;
     wire m1_any = m1 | m1_rec;
     wire cmp_clock = strobe & ~m1_any;
+
+    // phase lengths of the pulse in progress, sampled after every clock edge
+    bit  metering = 1'b0, metered_transfer = 1'b0;
+    real charge_ns = 0.0, transfer_ns = 0.0, recycle_ns = 0.0;
+
+    always @(clk) begin : phase_meter
+        #2;
+        if (!ref_hold) begin
+            metering = 1'b0;
+        end else begin
+            if (!metering) begin
+                metering         = 1'b1;
+                metered_transfer = 1'b0;
+                charge_ns        = 0.0;
+                transfer_ns      = 0.0;
+                recycle_ns       = 0.0;
+            end
+            if (m2) begin
+                metered_transfer = 1'b1;
+                transfer_ns += T / 2;
+            end else if (m1_any) begin
+                if (metered_transfer) recycle_ns += T / 2;
+                else                  charge_ns  += T / 2;
+            end
+        end
+    end
 
     always @(posedge m2) if (ref_hold) transfer_seen = 1'b1;
     always @(posedge m1_any) if (ref_hold && transfer_seen) recycled = 1'b1;
@@ -66,8 +152,11 @@ module tb_sequencer;
         check(recycled, "strobe window opens after a release of M1");
     end
     always @(posedge cmp_clock) begin
+        real released;
         comparator_clocks++;
-        cmp <= recycled ? (real'(trim_ns(trim)) > tstar) : 1'b0;
+        released = recycle_ns + (dsel ? FINE_DELAY : 0.0);
+        cmp <= recycled && residual(charge_ns, transfer_ns, released, vbat, inductance,
+                                    driver_delay) > THRESHOLD;
     end
 
     // monitor of the phase table, checked at every clock
@@ -249,10 +338,13 @@ module tb_sequencer;
     endfunction
 
     real phases[8] = '{0.3, 2.5, 6.0, 9.7, 10.3, 13.0, 17.5, 19.8};
+    real phase_inductances[8] = '{14.0e-6, 15.0e-6, 16.0e-6, 17.0e-6, 18.0e-6, 20.0e-6, 23.0e-6, 27.0e-6};
+    real batteries[3] = '{3.0, 3.6, 4.2};
+    bit  covered[2:6][16];
 
     initial begin : main
         realtime tr, tl;
-        integer p0, R;
+        integer p0, R, expected, runs, pairs;
         logic [3:0] tt;
 
         // reset values, with no initial values in the RTL
@@ -276,7 +368,8 @@ module tb_sequencer;
         // strobes 25 clocks apart at code 6 and many phases, a new search each
         code = 3'd6;
         foreach (phases[i]) begin
-            tstar = 3.0 + 9.7 * i;
+            use_variant(VBAT, phase_inductances[i], DRIVER_DELAY);
+            expected = best_trim(6);
             do_enable(phases[i], tr);
             p0 = pulses;
             trims.delete();
@@ -284,29 +377,43 @@ module tb_sequencer;
             check(pulses - p0 == 5, $sformatf("5 strobes 25 clocks apart, phase %0.1f: 5 pulses", phases[i]));
             check(trims.size() == 5 && trims[0] == 4'b1000, "pulse 1 tests 40 ns");
             check(calibrated, "calibrated after 4 pulses");
-            check(trim_ns(trim) == 5 * $floor(tstar / 5.0), $sformatf("search converges: tstar %0.1f trim %b", tstar, trim));
+            check(trim_ns(trim) == expected,
+                  $sformatf("search converges: %0.1f uH best %0d ns trim %b", inductance * 1.0e6, expected, trim));
             if (trims.size() == 5) check(trims[4] == trim, "fifth pulse uses the final trim");
             do_disable();
         end
 
-        // every best trim from 0 to 80 ns at codes 2 to 6 and the clamped codes
-        for (int c = 0; c < 8; c++) begin
-            for (int ts = 0; ts <= 16; ts++) begin
-                tstar = ts * 5.0 + 2.5;
-                code = c[2:0];
-                do_enable(4.0, tr);
-                trims.delete();
-                train(5, 25, 7.0);
-                check(trims.size() == 5, "5 pulses");
-                check(calibrated && trim_ns(trim) == best_reachable(clampk(code), tstar),
-                      $sformatf("search code %0d tstar %0.1f -> trim %b, pulses%s", c, tstar, trim, trim_list()));
-                if (trims.size() == 5) check(trims[4] == trim, "fifth pulse uses the final trim");
-                do_disable();
-            end
-        end
+        // inductors from 12 to 40 uH, each at three driver delays with the battery voltage in
+        // turn, at codes 2 to 6 and at the clamped codes with the middle delay
+        runs = 0;
+        for (int c = 0; c < 8; c++)
+            for (int step = 0; step <= 56; step++)
+                for (int d = 0; d < 3; d++) begin
+                    if ((c < 2 || c > 6) && d != 1) continue;
+                    use_variant(batteries[(step + d) % 3], (12.0 + 0.5 * step) * 1.0e-6, 1.0 + 2.0 * d);
+                    code = c[2:0];
+                    expected = best_trim(clampk(code));
+                    covered[clampk(code)][expected / 5] = 1'b1;
+                    runs++;
+                    do_enable(4.0, tr);
+                    trims.delete();
+                    train(5, 25, 7.0);
+                    check(trims.size() == 5, "5 pulses");
+                    check(calibrated && trim_ns(trim) == expected,
+                          $sformatf("search code %0d, %0.1f V %0.1f uH %0.1f ns: best %0d ns, trim %b, pulses%s",
+                                    c, vbat, inductance * 1.0e6, driver_delay, expected, trim, trim_list()));
+                    if (trims.size() == 5) check(trims[4] == trim, "fifth pulse uses the final trim");
+                    do_disable();
+                end
+        pairs = 0;
+        for (int k = 2; k <= 6; k++)
+            for (int t = 0; t < 16; t++)
+                if (covered[k][t]) pairs++;
+        $display("model sweep: %0d searches, %0d pairs of code and best trim", runs, pairs);
 
         // spacing: 23 clocks refused, 24 accepted at code 6
-        code = 3'd6; tstar = 37.0;
+        code = 3'd6;
+        use_variant(VBAT, INDUCTANCE, DRIVER_DELAY);
         do_enable(3.0, tr);
         p0 = pulses;  train(2, 23, 11.0);
         check(pulses - p0 == 1, "strobe 23 clocks after the previous one is ignored");
@@ -335,24 +442,27 @@ module tb_sequencer;
         @(posedge ready); #(T);
 
         // a code change restarts the search at the next pulse, 0 after 2 does not
-        code = 3'd6; tstar = 52.0;
+        // a 15 uH inductor keeps 40 ns at code 4 and the whole reachable trim at codes 2 and 3
+        code = 3'd6;
+        use_variant(VBAT, 15.0e-6, DRIVER_DELAY);
         trims.delete();
         train(5, 25, 8.0);
-        check(calibrated && trim_ns(trim) == 50, "calibrated at code 6");
+        check(calibrated && trim_ns(trim) == best_trim(6), "calibrated at code 6");
         code = 3'd4;  #(5*T);
-        check(calibrated && trim_ns(trim) == 50, "code change acts only at the next pulse");
+        check(calibrated && trim_ns(trim) == best_trim(6), "code change acts only at the next pulse");
         trims.delete();
         train(1, 25, 8.0);
         check(trims[0] == 4'b1000 && !calibrated, "code change restarts the search");
         train(2, 25, 8.0);
-        check(calibrated && trim == 4'b1010 && trims[1] == 4'b1010 && trims[2] == 4'b1011,
+        check(calibrated && trim == 4'b1010 && trim_ns(trim) == best_trim(4)
+              && trims[1] == 4'b1010 && trims[2] == 4'b1011,
               $sformatf("code 4 skips 20 ns after a kept 40 ns:%s", trim_list()));
-        code = 3'd2; tstar = 22.0;
+        code = 3'd2;
         trims.delete();
         train(1, 25, 8.0);
         check(trims[0] == 4'b0010 && !calibrated, "code 2 restarts at 10 ns");
         train(1, 25, 8.0);
-        check(calibrated && trims[1] == 4'b0011 && trim == 4'b0011,
+        check(calibrated && trims[1] == 4'b0011 && trim == 4'b0011 && trim_ns(trim) == best_trim(2),
               $sformatf("code 2 calibrated after two pulses:%s", trim_list()));
         train(3, 25, 8.0);
         check(calibrated && trim == 4'b0011, "code 2 stays calibrated");
@@ -371,10 +481,11 @@ module tb_sequencer;
         train(1, 25, 8.0);
         forced_trim = 1'b0;
         check(trims.size() == 1 && trims[0] == 4'b1111, "pulse with the forced trim");
-        code = 3'd3; tstar = 77.0;
+        code = 3'd3;
         trims.delete();
         train(4, 25, 8.0);
-        check(calibrated && trims[0] == 4'b0100 && trims[2] == 4'b0111 && trim == 4'b0111,
+        check(calibrated && trims[0] == 4'b0100 && trims[2] == 4'b0111 && trim == 4'b0111
+              && trim_ns(trim) == best_trim(3),
               $sformatf("code 3 restarts at 20 ns:%s", trim_list()));
         code = 3'd7;
         trims.delete();
@@ -397,9 +508,9 @@ module tb_sequencer;
 
         // enable low and high again inside a pulse still restarts the search
         do_enable(1.0, tr);
-        tstar = 17.0;
+        use_variant(VBAT, INDUCTANCE, DRIVER_DELAY);
         train(5, 25, 8.0);
-        check(calibrated && trim_ns(trim) == 15, "search after re-enable");
+        check(calibrated && trim_ns(trim) == best_trim(6), "search after re-enable");
         expect_ready_back = 1'b0;
         @(posedge clk); #3.0 fire = 1'b1;
         @(posedge ref_hold); #(4*T) enable = 1'b0; fire = 1'b0;
