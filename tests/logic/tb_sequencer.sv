@@ -244,7 +244,7 @@ module tb_sequencer;
                 search_start(kk);
                 if (!forced_trim) begin
                     if (trim !== search_trim)
-                        $display("  k=%0d trim %b, search expects %b", kk, trim, search_trim);
+                        $display("  code %0d trim %b, search expects %b", kk, trim, search_trim);
                     check(trim === search_trim, "trim under test");
                     check(whole_recycle(kk, trim) >= 1, "at least one whole clock of recycle");
                 end
@@ -260,7 +260,7 @@ module tb_sequencer;
             end else if (n >= 0) begin
                 model(n, kk, tif, exp_o);
                 if (got !== exp_o)
-                    $display("  clock %0d k=%0d trim=%b: got %b expected %b", n, kk, tif, got, exp_o);
+                    $display("  clock %0d code %0d trim %b: got %b expected %b", n, kk, tif, got, exp_o);
                 check(got === exp_o, "phase outputs");
                 check(ref_hold && !ready, "ref_hold 1 and ready 0 during the pulse");
                 if (n <= 2*kk + 9 && n > 0)
