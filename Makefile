@@ -91,3 +91,17 @@ plot: doc/switch_core_layout.png
 
 doc/switch_core_layout.png: build/layout/switch_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< switch_core $@
+
+.PHONY: timing
+
+timing: doc/timing_diagram.png
+
+build/tb_timing.vvp: rtl/sequencer.sv tests/logic/tb_timing.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/timing.vcd: build/tb_timing.vvp
+	vvp -n $< +vcd=$@ || (rm -f $@; exit 1)
+
+doc/timing_diagram.png: build/timing.vcd jesper/timing.py
+	$(PYTHON) -m jesper.timing $< $@
