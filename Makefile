@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists rtl logic deps test signoff pulse crossed check clean layout extract core plot
+.PHONY: all netlists rtl logic deps test signoff pulse crossed check clean layout extract core plot sweep
 
 all: netlists rtl extract
 
@@ -105,3 +105,18 @@ build/timing.vcd: build/tb_timing.vvp
 
 doc/timing_diagram.png: build/timing.vcd jesper/timing.py
 	$(PYTHON) -m jesper.timing $< $@
+
+# the model bench at each corner, then the model over the tolerances and three transistor runs at tt;
+# tables in doc/model_sweep.csv and doc/model_transistors.csv, outside CI
+SWEEP := build/sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: deps all
+	@rm -rf $(SWEEP) && mkdir -p $(SWEEP)
+	@status=0; jobs=""; for corner in $(SWEEP_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(SWEEP)/$$corner > $(SWEEP)/$$corner.log 2>&1 & \
+		jobs="$$jobs $$!"; \
+	done; for job in $$jobs; do wait $$job || status=1; done; \
+	if [ $$status -ne 0 ]; then tail -5 $(SWEEP)/*.log; exit 1; fi
+	$(PYTHON) -m jesper.sweep $(SWEEP) --out doc --transistors
+	$(PYTHON) -m jesper.plot_model $(SWEEP) doc

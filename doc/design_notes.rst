@@ -55,8 +55,12 @@ Search at low codes
         - 0
         - 0
         - 66
+      * - the eleven port buffers from thick-oxide devices on vdd (on a copy of 5e53d30, not kept)
+        -
+        -
+        - 0
 
-   The 66 devices left at ff_hot are the eleven sky130_fd_sc_hd__buf_2 that stand for the sequencer's drivers and its receiver of the comparator decision, six devices each, every one of which sees the whole 1.98 V rail between two terminals while it is off. No circuit on that supply can take them under the kit's 1.95 V, so the row is met only with a logic supply capped at 1.95 V or with logic on thick-oxide devices. The worst devices left at tt are the buffers of ``dsel`` and ``m1_rec`` at 1.917 V drain-source (98 %), overshoots of lightly loaded outputs that were already there before.
+   The 66 devices left at ff_hot are the eleven sky130_fd_sc_hd__buf_2 that stand for the sequencer's drivers and its receiver of the comparator decision, six devices each, every one of which sees the whole 1.98 V rail between two terminals while it is off. No circuit on that supply can take them under the kit's 1.95 V, so the row is met only with a logic supply capped at 1.95 V or with logic on thick-oxide devices. The last change tried that on the buffers alone: each was rebuilt as two inverters of g5v0d10v5 devices on vdd, and the stress run at ff_hot (``signoff sim``) then counted 0. It was not kept, because the sequencer itself is synthesised into sky130_fd_sc_hd cells on the same supply (the flow of the logic is specified on sky130hd, and the kit here has no thick-oxide standard-cell library). Those cells run as RTL in every bench, so the change would only take the over-rated devices out of the simulated netlist while they stay on 1.98 V in silicon. Of the three recorded changes, the first and the last aimed at this count. The row stays unmet at ff_hot with 66 devices. The worst devices left at tt are the buffers of ``dsel`` and ``m1_rec`` at 1.917 V drain-source (98 %), overshoots of lightly loaded outputs that were already there before.
 
 Delay step spread
    The first delay cell in the battery domain tripped a plain inverter near half the battery, so its ramp current followed (vbat - Vsg)/R while its threshold followed vbat, and the 5 ns step spread from 3.8 to 8.5 ns over the corners. A trip PMOS matched to the bias diode with a weak long NMOS moves the threshold with the bias node, which took vbat and the device threshold out (the ramp trips within 0.13 V of the bias node at every corner) but only narrowed the spread to 4.0 to 8.6 ns. The rest is the kit's passive corners: res_xhigh_po at ±15 % and the small MIM capacitor at about +20/-17 %, both slow at ss_cold and fast at ff_hot. The step capacitor was shrunk from 2.8 to 2.5 um on a side to centre the range, which gives 3.2 to 7.0 ns over the crossed corners (``make crossed`` on d345bbd).

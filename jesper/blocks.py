@@ -37,8 +37,9 @@ def write_deck(name, directory, header, netlist, root=ROOT):
         lines = source.read_text().splitlines()
     except OSError as error:
         raise MeasurementError(f"cannot read {source}: {error.strerror}") from None
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
-        if not Path(path).is_file():
+        if not path.is_file():
             raise MeasurementError(f"no file {path}")
 
     body = "\n".join(lines[1:]).replace('"$ROOT/spice/pulser.spice"', '"pulser.spice"')
