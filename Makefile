@@ -91,3 +91,8 @@ plot: doc/switch_core_layout.png
 
 doc/switch_core_layout.png: build/layout/switch_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< switch_core $@
+
+# flow/ is also a folder, so the target must be phony
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py

@@ -1,0 +1,58 @@
+`timescale 1ns/1ps
+
+module tb_power;
+    localparam real PERIOD = 20.0;
+    localparam real SPACING = 500.0;
+    localparam real FIRST_FIRE = 1007.0;
+    localparam int FIRES = 9;
+    // four fire periods once the trim search has finished
+    localparam real WINDOW_START = 3000.0;
+    localparam int WINDOW_FIRES = 4;
+
+    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0;
+    logic [2:0] code = 3'd6;
+    wire        m1, m1_rec, dsel, m2, m3_off, m4_set, m4_keep, strobe;
+    wire        ref_en, ref_hold, ready, calibrated;
+    wire  [3:0] trim;
+
+    sequencer dut (
+        .clk, .rst_n, .enable, .fire, .code, .cmp,
+        .m1, .m1_rec, .dsel, .m2, .m3_off, .m4_set, .m4_keep, .strobe,
+        .ref_en, .ref_hold, .ready, .calibrated, .trim
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // comparator, clocked once M1 is off inside the strobe window
+    wire comparator_clock = strobe & ~(m1 | m1_rec);
+    always @(posedge comparator_clock)
+        cmp <= 40 * trim[3] + 20 * trim[2] + 10 * trim[1] + 5 * trim[0] > 37;
+
+    int pulses = 0;
+    always @(posedge ref_hold) if ($realtime >= WINDOW_START) pulses++;
+
+    string path;
+    initial if (!$value$plusargs("vcd=%s", path)) $fatal(1, "no +vcd=FILE");
+
+    // stimulus
+    initial begin
+        #50 rst_n = 1'b1;
+        #50 enable = 1'b1;
+        for (int n = 0; n < FIRES; n++) begin
+            #(FIRST_FIRE + n * SPACING - $realtime) fire = 1'b1;
+            #60 fire = 1'b0;
+        end
+    end
+
+    // activity over whole fire periods
+    initial begin
+        #(WINDOW_START);
+        if (calibrated !== 1'b1) $fatal(1, "trim search not finished at %0.0f ns", $realtime);
+        $dumpfile(path);
+        $dumpvars(2, dut);
+        #(WINDOW_FIRES * SPACING);
+        $display("window_ns = %0.1f", WINDOW_FIRES * SPACING);
+        $display("window_pulses = %0d", pulses);
+        $finish;
+    end
+endmodule
