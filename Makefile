@@ -120,3 +120,8 @@ sweep: deps all
 	if [ $$status -ne 0 ]; then tail -5 $(SWEEP)/*.log; exit 1; fi
 	$(PYTHON) -m jesper.sweep $(SWEEP) --out doc --transistors
 	$(PYTHON) -m jesper.plot_model $(SWEEP) doc
+
+# flow/ is also a folder, so the target must be phony
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
