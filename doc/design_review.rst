@@ -55,13 +55,13 @@ The plan was reviewed before any design work by reading the requirements and the
    * - DR9
      - medium
      - About 21 whole-circuit runs and planted faults aimed at three-corner rows push CI past 30 minutes.
-     - The circuit fault aims at ``function_tt`` and the layout fault at LVS of the core. The logic pins that reach no analog block meet the sequencer bridges without buffers. With 35 fewer devices outside the core, a fire run on the extracted core took about 105 s of one core at ss_cold, and ``make signoff`` on ce733ef, both configurations with their faults, 7 min 50 s on 8 cores.
-     - ``.ci/run`` prints its wall time. The model and logic faults are not built yet and are listed in ``signoff/pending``.
+     - The circuit fault aims at ``function_tt`` and the layout fault at LVS of the core. The logic pins that reach no analog block meet the sequencer bridges without buffers. With 35 fewer devices outside the core, a fire run on the extracted core took about 105 s of one core at ss_cold, and ``make signoff`` on ce733ef, both configurations with their faults, 7 min 50 s on 8 cores. With the model bench, the flow and all four faults, ``make signoff`` on 4e9ea65 took 14 min 19 s.
+     - ``.ci/run`` prints its wall time. The model fault aims at ``model_residual`` and the logic fault at ``logic_bench``. The model bench fires one transistor pulse of 1.6 us at each corner, about 35 s of one core.
    * - DR10
      - low
      - The sequencer draws nothing in d_cosim, so the energy figure leaves out the logic.
-     - The flow's power report will give the logic's energy a pulse, stated beside the simulated figure.
-     - Not built yet (``flow`` in ``signoff/pending``).
+     - The ``flow`` bench prints ``logic_energy_pj`` from OpenSTA's power report at the typical corner, with the activity of a gate-level simulation of pulses 25 clocks apart. The README and the datasheet state it beside the simulated figure as an estimate.
+     - ``flow`` bench in CI: 115.6 pJ a pulse in the sign-off run on 4e9ea65.
    * - DR11
      - low
      - The energy window ended at a sixth strobe that is never sent.
@@ -111,12 +111,12 @@ The plan was reviewed before any design work by reading the requirements and the
      - medium
      - At codes 2 and 3, and at code 4 after a kept 40 ns bit, the search tested bits that left no recycle, read "too long" from a comparator clocked with M2 still on, and ended at 1111 with ``calibrated`` asserted.
      - A wide bit is tested only while at least one whole clock of recycle stays, otherwise the same pulse tests the next bit. The strobe window stays shut in a pulse with no recycle.
-     - Sequencer testbench (``logic`` bench) at codes 0 to 7 with every best trim, its comparator model reading "too long" when the window opens with no release. A fire run at code 2 and tt outside CI ended at 0001 with 0.50 % residual. The run at code 4 is left to the model's sweep target, which is not built yet.
+     - Sequencer testbench (``logic`` bench) at codes 0 to 7 with every best trim, its comparator model reading "too long" when the window opens with no release. A fire run at code 2 and tt outside CI ended at 0001 with 0.50 % residual. ``make sweep`` records one fire run at code 2 and one at code 4 on the extracted core at tt beside the model: five good pulses at code 4 with 2.15 % residual, and 3.08 % at code 2, whose 2.4 V pulses are below a good pulse's 4 V by design of the code.
    * - RV4
      - medium
      - The model bench measures its parameters from the same netlist that fires its transistor pulse, so a circuit slip moves both and ``model_agreement`` passes with the fault.
-     - The model bench will carry the project's own rows on the model's own residual and worst-case peak, and the model fault will aim at one of them.
-     - Not built yet (``model`` and ``faults`` in ``signoff/pending``).
+     - The model bench carries the project's own rows on the model's calibrated residual (``model_residual``, 8 %) and on its lowest and highest calibrated peak over the inductor and load tolerances (``model_peak_low``, 4.0 V, and ``model_peak_high``, 10.0 V). The model fault aims at ``model_residual``.
+     - The ``strobe_resistor_length`` fault: the strobe gate's resistor 440 um long instead of 44 um. A ``signoff sim`` of the model bench at tt on a patched copy read the strobe 31.6 ns after the release, a search that ended at 1011 and a model residual of 25.0 %, while ``model_agreement`` stayed at 0.18 %.
    * - RV5
      - medium
      - The boot n-well and the deep n-well at ``lout`` stand about 12.5 V and 9.5 V against the substrate, and neither junction is a device in any netlist.
