@@ -458,7 +458,7 @@ The lowest and highest peaks of the two tolerance rows are taken over the induct
      - 379 pJ
      - 
 
-The model's pulse takes about 3 ms of one core against about 35 s for the transistor pulse of the same bench, a ratio of about 10,000 (``model_pulse_ms`` and ``transistor_pulse_s`` of the same run). The model's calibrated residual differs from the transistors' by up to 1.2 % of Ipk at tt, because the comparator reads a ringing ``lin`` whose slope at the strobe the model's static threshold leaves out. No row compares residuals.
+The model's pulse takes about 3 ms of one core against about 35 s for the transistor pulse of the same bench, a ratio of about 10,000 (``model_pulse_ms`` and ``transistor_pulse_s`` of the same run). The model's calibrated residual differs from the transistors' at tt (2.29 % against 1.09 %) because the two searches part at the third pulse. With trim 0110 the model leaves -2.3 % of Ipk, and ``lin`` at the strobe lies 5 mV below the comparator's threshold, so the model keeps the bit. The transistors left -3.0 % there and cleared it, and settled at 0101. A residual that close to the threshold turns on the comparator's behaviour with a moving input, which the model's static threshold leaves out. No row compares residuals.
 
 Sweeps
 ~~~~~~

@@ -103,3 +103,6 @@ Strap resistance of the switch core
         - 13 mohm
 
    The generator's own 0.23 um finger metal adds 5 to 17 mohm at the far end of a finger, and a spine fed only at its middle by the level above adds up to 42 mohm (``vbat``, 3.6 squares a side). The worst sum is about 62 mohm, and 73 mohm with resistors at their high corner.
+
+Stress runs stopped at ff_hot in CI
+   The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order, and with KLU that order stalled the solver at that edge. The failing deck ran through with the capacitors sorted, with ``rshunt=1e12`` or with ngspice's own sparse solver, each to the same 8.6073 V drain-source and 4.6427 V gate-source. The post step of the extraction now writes the capacitors sorted by their nodes, so that every build simulates the same netlist. Why the other order stalls the solver at that edge was not found.

@@ -242,7 +242,7 @@ def build(pdk_root):
     models = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     simulator = WORK / "tb_power.vvp"
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-s", "tb_power", "-o", str(simulator),
-         str(FLOW / "tb_power.sv"), str(results / "6_final.v"), str(models / "primitives.v"),
+         str(ROOT / "tests" / "logic" / "tb_power.sv"), str(results / "6_final.v"), str(models / "primitives.v"),
          str(models / "sky130_fd_sc_hd.v")], WORK / "iverilog.log")
     vcd = WORK / "sequencer.vcd"
     run(["vvp", "-n", str(simulator), f"+vcd={vcd}"], WORK / "power_sim.log")

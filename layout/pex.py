@@ -205,6 +205,10 @@ def convert(text, ports, name, fets=None):
         if times > 1:
             words.append(f"m={times}")
         out.append(" ".join(words))
+    # Magic writes the coupling capacitors in an order that changes from run to run, and the
+    # order of a netlist's elements moves the solver's pivots, so they are written sorted
+    others = [f"C{n} " + " ".join(line.split()[1:]) for n, line in
+              enumerate(sorted(others, key=lambda line: tuple(line.split()[1:4])))]
     out += others
     out += [f".ends {name}", ""]
     summary = {"devices_in": count, "devices": len(devices), "capacitors": len(others), "farads": farads}

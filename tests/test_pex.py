@@ -55,9 +55,15 @@ def test_known_case():
     assert summary == {"devices_in": 8, "devices": 5, "capacitors": 3, "farads": pytest.approx(2.0015e-12)}
 
 
-def test_capacitors_are_kept_unchanged():
+def test_capacitors_are_kept_in_sorted_order():
     text, _ = convert(MAGIC, ["a", "b", "vdd", "gnd"], "cell")
-    assert "C0 a b 1.5f" in text and "C1 top gnd 2p" in text and "C2 a gnd 500a" in text
+    capacitors = [line for line in text.splitlines() if line.startswith("C")]
+    assert capacitors == ["C0 a b 1.5f", "C1 a gnd 500a", "C2 top gnd 2p"]
+
+    # Magic's order from another run gives the same netlist
+    shuffled = MAGIC.replace("C0 a b 1.5f\nC1 top gnd 2p\nC2 a gnd 500a", "C0 a gnd 500a\nC1 top gnd 2p\nC2 a b 1.5f")
+    assert shuffled != MAGIC
+    assert convert(shuffled, ["a", "b", "vdd", "gnd"], "cell")[0] == text
 
 
 @pytest.mark.parametrize("broken, message", [
