@@ -458,7 +458,11 @@ The lowest and highest peaks of the two tolerance rows are taken over the induct
      - 379 pJ
      - 
 
-The model's pulse takes about 3 ms of one core against about 35 s for the transistor pulse of the same bench, a ratio of about 10,000 (``model_pulse_ms`` and ``transistor_pulse_s`` of the same run). The model's calibrated residual differs from the transistors' at tt (2.29 % against 1.09 %) because the two searches part at the third pulse. With trim 0110 the model leaves -2.3 % of Ipk, and ``lin`` at the strobe lies 5 mV below the comparator's threshold, so the model keeps the bit. The transistors left -3.0 % there and cleared it, and settled at 0101. A residual that close to the threshold turns on the comparator's behaviour with a moving input, which the model's static threshold leaves out. No row compares residuals.
+.. figure:: pulse_model.png
+
+   The fifth pulse at code 6 and tt: the transistors (fire run of ``make sweep``, extracted core) and the model with its own calibrated trim, from the start of charge.
+
+In the model bench of ``make signoff`` on 4e9ea65, the model's pulse took 1.9 to 6.3 ms of one core and the transistor pulse of the same bench 36 to 39 s, 6,000 to 20,000 times longer (``model_pulse_ms`` and ``transistor_pulse_s``). The model's calibrated residual differs from the transistors' at tt (2.29 % against 1.09 %) because the two searches part at the third pulse. With trim 0110 the model leaves -2.3 % of Ipk, and ``lin`` at the strobe lies 5 mV below the comparator's threshold, so the model keeps the bit. The transistors left -3.0 % there and cleared it, and settled at 0101. A residual that close to the threshold turns on the comparator's behaviour with a moving input, which the model's static threshold leaves out. No row compares residuals.
 
 Sweeps
 ~~~~~~

@@ -104,5 +104,5 @@ Strap resistance of the switch core
 
    The generator's own 0.23 um finger metal adds 5 to 17 mohm at the far end of a finger, and a spine fed only at its middle by the level above adds up to 42 mohm (``vbat``, 3.6 squares a side). The worst sum is about 62 mohm, and 73 mohm with resistors at their high corner.
 
-Stress runs stopped at ff_hot in CI
-   The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order, and with KLU that order stalled the solver at that edge. The failing deck ran through with the capacitors sorted, with ``rshunt=1e12`` or with ngspice's own sparse solver, each to the same 8.6073 V drain-source and 4.6427 V gate-source. The post step of the extraction now writes the capacitors sorted by their nodes, so that every build simulates the same netlist. Why the other order stalls the solver at that edge was not found.
+Runs stopped by the KLU solver at the ready edge
+   The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760.25 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order. The post step now writes them sorted by their nodes, so that every build simulates the same netlist. The next CI run (on a2872d0) then stopped one mismatch sample of the fire bench at tt at the same instant. That deck ran through with ``ready`` unloaded, with the bridges' edges at 200 ps, with ``rshunt=1e12`` or with ngspice's own sparse solver in place of KLU, so the solver, and not the circuit, fails there on some element orders and device draws. The pulser's configuration now uses the sparse solver, which took about 10 % longer on that fire run (177 s, against 162 s with KLU on the same deck with 200 ps bridge edges, the two side by side).

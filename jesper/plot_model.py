@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from jesper import MeasurementError
-from jesper.model import calibrated_pulse
+from jesper.model import calibrated_pulse, run_pulse
 from jesper.sweep import CODES, CORNERS, load_parameters
 from jesper.waves import crossings, read_wrdata
 
@@ -88,6 +88,34 @@ def search_converging(runs, doc):
     save(figure, doc / "search.png")
 
 
+def pulse_against_transistors(runs, doc):
+    """The calibrated pulse at code 6 and tt, the model's over the transistors' fifth pulse."""
+    params = load_parameters(runs, "tt")
+    _, _, trim = calibrated_pulse(params, 6)
+    model = run_pulse(params, 6, trim, keep_waves=True)
+
+    record = read_wrdata(Path(runs) / "fire" / "tt_code6" / "fire.txt")
+    time = record.time
+    vbat = float(np.median(record.get("vbat_pin")))
+    fifth = crossings(time, record.get("fire"), 0.9, +1)[4]
+    starts = crossings(time, record.get("m1_gate"), vbat / 2, -1)
+    start = float(starts[starts > fifth][0])
+    inside = (time > start - 20e-9) & (time < start + 480e-9)
+    shift = start - params.m1_on
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    upper.plot((time[inside] - start) * 1e9, record.get("tx")[inside], label="transistors")
+    upper.plot((model.waves["time"] + shift - start) * 1e9, model.waves["tx"], "--", label="model")
+    upper.set(ylabel="tx (V)", title=f"calibrated pulse, code 6, tt, model trim {trim:04b}")
+    lower.plot((time[inside] - start) * 1e9, record.get("il")[inside] * 1e3, label="transistors")
+    lower.plot((model.waves["time"] + shift - start) * 1e9, model.waves["il"] * 1e3, "--", label="model")
+    lower.set(xlabel="time from the start of charge (ns)", ylabel="inductor current (mA)")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    save(figure, doc / "pulse_model.png")
+
+
 def sweeps(doc):
     rows = read_table(doc / "model_sweep.csv")
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
@@ -120,6 +148,7 @@ def main(argv=None):
     try:
         peak_energy_against_code(runs, doc)
         search_converging(runs, doc)
+        pulse_against_transistors(runs, doc)
         sweeps(doc)
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"jesper.plot_model: {error}", file=sys.stderr)

@@ -74,7 +74,7 @@ A fire run simulates 3.6 us and took about 105 s of one core at ss_cold on the e
 
 ## Model
 
-`jesper/model.py` solves the lossy LC phase by phase in closed form (series RL charge, underdamped series RLC transfer, RL recycle, body diodes between the phases, and the ring of `lin` that the comparator reads), and runs the sequencer's search. The `model` bench takes every parameter from block runs at the same corner (`benches/model/`: switch resistances at their own drive, driver and strobe delays, the delay cell's step, the comparator's threshold, the blocks' energy a pulse) and fires one transistor pulse to compare the peaks. In the sign-off run its pulse took 2.5 ms of one core at tt against 38 s for the transistor pulse of the same bench (1.9 ms against 39 s at ss_cold, 6.3 ms against 36 s at ff_hot), about 10,000 times faster. `make sweep` runs the model over the inductor (±20 %), the load (96 to 144 pF), the battery (3.24 to 3.96 V) and codes 2 to 6 at each corner, 405 points with 18 that miss a row (`doc/model_sweep.csv`), and fires the transistors at codes 2, 4 and 6 at tt beside it (`doc/model_transistors.csv`).
+`jesper/model.py` solves the lossy LC phase by phase in closed form (series RL charge, underdamped series RLC transfer, RL recycle, body diodes between the phases, and the ring of `lin` that the comparator reads), and runs the sequencer's search. The `model` bench takes every parameter from block runs at the same corner (`benches/model/`: switch resistances at their own drive, driver and strobe delays, the delay cell's step, the comparator's threshold, the blocks' energy a pulse) and fires one transistor pulse to compare the peaks. In the sign-off run its pulse took 2.5 ms of one core at tt against 38 s for the transistor pulse of the same bench (1.9 ms against 39 s at ss_cold, 6.3 ms against 36 s at ff_hot), 6,000 to 20,000 times faster. `make sweep` runs the model over the inductor (±20 %), the load (96 to 144 pF), the battery (3.24 to 3.96 V) and codes 2 to 6 at each corner, 405 points with 18 that miss a row (`doc/model_sweep.csv`), and fires the transistors at codes 2, 4 and 6 at tt beside it (`doc/model_transistors.csv`).
 
 ## Switch core layout
 
