@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reading the requirements and the
    * - DR9
      - medium
      - About 21 whole-circuit runs and planted faults aimed at three-corner rows push CI past 30 minutes.
-     - The circuit fault aims at ``function_tt`` and the layout fault at LVS of the core. The logic pins that reach no analog block meet the sequencer bridges without buffers. With 35 fewer devices outside the core, a fire run on the extracted core took about 105 s of one core at ss_cold, and ``make signoff`` on ce733ef, both configurations with their faults, 7 min 50 s on 8 cores. With the model bench, the flow and all four faults, ``make signoff`` on 4e9ea65 took 14 min 19 s.
+     - The circuit fault aims at ``function_tt`` and the layout fault at LVS of the core. The logic pins that reach no analog block meet the sequencer bridges without buffers. With 35 fewer devices outside the core, a fire run on the extracted core took about 105 s of one core at ss_cold, and ``make signoff`` on ce733ef, both configurations with their faults, 7 min 50 s on 8 cores. With the model bench, the flow and all four faults, ``make signoff`` on 4e9ea65 took 14 min 19 s, and the whole ``.ci/run`` on 20f4e03, on ngspice's sparse solver, 1114 s.
      - ``.ci/run`` prints its wall time. The model fault aims at ``model_residual`` and the logic fault at ``logic_bench``. The model bench fires one transistor pulse of 1.6 us at each corner, about 35 s of one core.
    * - DR10
      - low

@@ -68,7 +68,7 @@ The figures below come from `make signoff` on commit 4e9ea65 (both configuration
 
 The same runs print, at tt, an M4 gate drive of 2.70 V at the top of the calibrated pulse (2.31 V at ss_cold), a pulse width of 170 ns at 10 % of the peak, and at 96 pF about 16 ns a pulse with `lout` and `tx` below -0.3 V at the end of transfer. The stress measurement also holds the core's wells against the substrate (rating 16 V): `boot` reaches 11.8 V and `lout` 8.6 V at ff_hot. The energy figure leaves out the sequencer, which draws nothing in d_cosim. The flow's power report estimates it at 115.6 pJ a pulse (OpenSTA on the routed netlist, typical Liberty corner, activity of a gate-level simulation of pulses 25 clocks apart), which would raise the energy at tt from 1.427 to 1.542 nJ, or from 0.272 to 0.294·C·Vpk². That figure is an estimate and no row holds it. The 66 devices beyond their rating at ff_hot are the eleven standard-cell buffers that stand for the sequencer's drivers and receiver, whose 1.8 V devices sit on the specification's 1.98 V supply, above the kit's 1.95 V for them. No device of the IP's own blocks is a 1.8 V device. The only row still open is `ratings` at ff_hot, listed with its reason in `signoff/pending`. Every part of the specification is built, and the four planted faults (a circuit slip on `function_tt`, a circuit slip that moves the model's residual, a layout slip caught by LVS and a slip in the RTL caught by the testbench) are each caught in `make signoff`. The crossed corners of `doc/crossed_corners.rst` were simulated outside CI.
 
-A fire run simulates 3.6 us and took about 105 s of one core at ss_cold on the extracted core (`signoff sim`, beside one other run). The whole `.ci/run` on commit 2723e39, in a fresh clone with an empty HOME, took 493 s on 8 cores and gave the same figures as the table to the digits shown.
+A fire run simulates 3.6 us and took about 105 s of one core at ss_cold on the extracted core with ngspice's KLU solver (`signoff sim`, beside one other run). The pulser's sign-off now uses ngspice's own sparse solver, which is about 10 % slower but runs through a clock edge where KLU stalled on some netlists (`doc/design_notes.rst`). The whole `.ci/run` on commit 20f4e03, in a fresh clone with an empty HOME, took 1114 s on 8 cores, ended with `SIGNOFF PASS` for the switch core and `SIGNOFF OPEN` for the pulser (the `ratings` row alone), and gave the same figures as the table to the digits shown.
 
 ![tx, lin and the inductor current of the tt fire run on the extracted core, from make pulse](doc/fire_tt.png)
 
