@@ -7,14 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from jesper import MeasurementError
+from jesper.fire import CLOAD_F, CLOCK_S, ENERGY_CLOCKS
 from jesper.waves import crossings, integrate, read_wrdata, window
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-CLOCK_S = 20e-9
-ENERGY_CLOCKS = 25
 RESPONSE_S = 30e-9
 STROBE_S = 120e-9
 DECISION_S = 8e-9
@@ -23,7 +22,6 @@ DECISION_S = 8e-9
 INDUCTANCE_H = 27e-6
 INDUCTOR_R = 29.6
 BATTERY_R = 0.1
-LOAD_F = 120e-12
 PAD_F = 1e-12
 
 
@@ -212,7 +210,7 @@ def pulse_figures(path):
 def corner_parameters(drive, switches, sense, vbat):
     """The model's parameters from the three block runs at one corner."""
     values = {"vbat": vbat, "inductance": INDUCTANCE_H, "inductor_r": INDUCTOR_R, "battery_r": BATTERY_R,
-              "load_c": LOAD_F + PAD_F}
+              "load_c": CLOAD_F + PAD_F}
     values.update(switches)
     values.update(drive)
     values["threshold_v"] = sense["threshold_v"]

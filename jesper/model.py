@@ -4,10 +4,9 @@ from dataclasses import dataclass, field, fields, replace
 import numpy as np
 
 from jesper import MeasurementError
+from jesper.fire import CLOAD_F, CLOCK_S
 
-CLOCK_S = 20e-9
 TRANSFER_CLOCKS = 9
-CLOAD_F = 120e-12
 STEP_S = 20e-12
 
 

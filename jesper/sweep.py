@@ -7,9 +7,9 @@ from pathlib import Path
 
 from jesper import MeasurementError, blocks, fire
 from jesper.model import ModelError, Parameters, calibrated_pulse, search
+from jesper.model_bench import TOLERANCES
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-TOLERANCES = (0.8, 1.0, 1.2)
 BATTERIES = (3.24, 3.6, 3.96)
 CODES = (2, 3, 4, 5, 6)
 TRANSISTOR_CODES = (2, 4, 6)

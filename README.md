@@ -131,4 +131,4 @@ make pulse      # fires five pulses at tt and writes doc/fire_tt.png
 make check      # builds, runs the tests and the whole sign-off
 ```
 
-`make test` runs the pytest tests alone, `make logic` the sequencer's Icarus testbenches, `CORNER=ss_cold make pulse` fires at another corner, and `make crossed` runs the block benches at the crossed corners of `doc/crossed_corners.rst`. `make layout` draws the switch core into `build/layout/`, `make extract` writes its extraction, `make core` signs off the core alone, and `make plot` writes `doc/switch_core_layout.png`. `make flow` runs the sequencer through the OpenROAD flow, `make timing` writes `doc/timing_diagram.png`, and `make sweep` runs the model bench at each corner, the model's sweeps and three transistor runs, and writes the sweep tables and plots of `doc/` (about 5 minutes on 8 cores).
+`make test` runs the pytest tests alone, `make logic` the sequencer's Icarus testbenches, `CORNER=ss_cold make pulse` fires at another corner, and `make crossed` runs the block benches at the crossed corners of `doc/crossed_corners.rst`. `make layout` draws the switch core into `build/layout/`, `make extract` writes its extraction, `make core` signs off the core alone, and `make plot` writes `doc/switch_core_layout.png`. `make flow` runs the sequencer through the OpenROAD flow, `make timing` writes `doc/timing_diagram.png`, and `make sweep` runs the model bench at each corner, the model's sweeps and three transistor runs, and writes the sweep tables and plots of `doc/`.
