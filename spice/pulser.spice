@@ -54,10 +54,10 @@ xstb window m1_gate cmp_clk vbat vss strobe_gate
 
 * residual sense
 xref ref_en hold vref vbat vss reference
-xcmp cmp_clk lin vref cmp vdd vbat vss comparator
+xcmp cmp_clk lin vref cmp vdd vbat vss done comparator
 
 * power stage
-xsw p_on n_on lo_off set clr lin lout tx vbat vss m1_gate switch_core
+xsw p_on n_on lo_off set clr lin lout tx vbat vss m1_gate vbat done switch_core
 
 * estimated wire loads between the blocks
 * the drawn core's extraction holds its own straps on lin, lout and tx
@@ -70,6 +70,7 @@ cw_cmp_clk cmp_clk vss 20f
 cw_hold hold vss 30f
 cw_vref vref vss 30f
 cw_cmp cmp vss 10f
+cw_done done vss 20f
 cw_window window vss 20f
 cw_m1_gate m1_gate vss 30f
 .ends pulser

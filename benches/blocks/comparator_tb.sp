@@ -2,7 +2,7 @@ comparator block bench: fixed differences, extreme inputs, slow ramp for the tri
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt comparator clk inp inn out vdd vbat vss
+.subckt comparator clk inp inn out vdd vbat vss done
 .include ../../build/xschem/comparator.spice
 .ends comparator
 
@@ -114,7 +114,8 @@ vdiff inpsrc refsrc pwl(
 rinp inpsrc inp 10
 cinp inp 0 1p
 
-xdut clk inp inn out dd_dut bat_dut 0 comparator
+xdut clk inp inn out dd_dut bat_dut 0 done comparator
+cdone done 0 20f
 
 * next stage: the standard-cell buffer on vdd that takes the decision into the logic, and its wire
 xload out 0 0 dd dd load_out sky130_fd_sc_hd__buf_2

@@ -10,7 +10,7 @@ reference block bench: disabled, enable and settle, hold, one comparator strobe 
 .include ../../build/xschem/level_up.spice
 .ends level_up
 
-.subckt comparator clk inp inn out vdd vbat vss
+.subckt comparator clk inp inn out vdd vbat vss done
 .include ../../build/xschem/comparator.spice
 .ends comparator
 
@@ -48,7 +48,7 @@ xdut en hold vref bat_dut 0 reference
 * next stage: the comparator's inn gate, with lin 20 mV below the reference on inp
 vlin lin 0 {0.9*vbat-0.02}
 rlin lin inp 10
-xcmp clk inp vref cmp_out dd bat 0 comparator
+xcmp clk inp vref cmp_out dd bat 0 done comparator
 
 .tran 1n 4u
 .save v(vref) v(hold) v(en) v(bat_dut) v(xdut.tap) i(vibat)

@@ -5,7 +5,7 @@ strobe_gate block bench: m1 released with the window open and shut, idle current
 .include ../../build/xschem/strobe_gate.spice
 .ends strobe_gate
 
-.subckt comparator clk inp inn out vdd vbat vss
+.subckt comparator clk inp inn out vdd vbat vss done
 .include ../../build/xschem/comparator.spice
 .ends comparator
 
@@ -36,7 +36,7 @@ rw wsrc window 1k
 xdut window m1_gate strobe bat_dut 0 strobe_gate
 
 * next stage: the comparator clock and its wire
-xcmp strobe inp inn cmp dd bat 0 comparator
+xcmp strobe inp inn cmp dd bat 0 done comparator
 vinp inp 0 {0.9*vbat+0.05}
 vinn inn 0 {0.9*vbat}
 cwire strobe 0 20f

@@ -51,9 +51,9 @@ xlu6 strobe window window_b vdd_dut vbat_dut 0 level_up
 xlu7 ref_hold hold hold_b vdd_dut vbat_dut 0 level_up
 xstb window m1_gate cmp_clk vbat_dut 0 strobe_gate
 xref ref_en hold vref vbat_dut 0 reference
-xcmp cmp_clk lin vref cmp vdd_dut vbat_dut 0 comparator
+xcmp cmp_clk lin vref cmp vdd_dut vbat_dut 0 done comparator
 xbcmp cmp 0 0 vdd_dut vdd_dut cmp_b sky130_fd_sc_hd__buf_2
-xsw p_on n_on lo_off set clr lin lout tx vbat_dut 0 m1_gate switch_core
+xsw p_on n_on lo_off set clr lin lout tx vbat_dut 0 m1_gate vbat_dut done switch_core
 
 * wire loads of the upper level
 cw_p_on p_on 0 40f

@@ -25,7 +25,7 @@ vlin lin_src 0 pwl(0 {0.9*vbat-0.1} 850n {0.9*vbat-0.1} 1670n {0.9*vbat+0.1})
 rlin lin_src lin 10
 clin lin 0 1p
 
-xcmp cmp_clk lin vref cmp vdd_pin vbat_pin 0 comparator
+xcmp cmp_clk lin vref cmp vdd_pin vbat_pin 0 done comparator
 xbcmp cmp 0 0 vdd_pin vdd_pin cmp_b sky130_fd_sc_hd__buf_2
 cw_cmp cmp 0 10f
 cw_vref vref 0 30f

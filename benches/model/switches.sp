@@ -38,10 +38,10 @@ rtx tx 0 220
 clin lin 0 1p
 clout lout 0 1p
 ctx tx 0 1p
-xcmp 0 lin vref cmp vdd_pin vbat_pin 0 comparator
+xcmp 0 lin vref cmp vdd_pin vbat_pin 0 done comparator
 vref vref 0 {0.9*vbat}
 
-xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate switch_core
+xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin 0 switch_core
 cm1g m1_gate 0 30f
 
 .control

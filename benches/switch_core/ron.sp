@@ -32,7 +32,7 @@ clout lout 0 1p
 ctx tx 0 1p
 cm1g m1_gate 0 50f
 
-xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate switch_core
+xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin 0 switch_core
 
 .control
 set num_threads=1

@@ -215,3 +215,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3780 -260 0 0 {name=C1 model=cap_mim_m3_1 W=3 
 C {lab_pin.sym} 3780 -290 0 1 {name=l129 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 3780 -230 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {slows the edge into M31 and M32, and takes up the kick from q} 3890 -270 0 0 0.2 0.2 {}
+C {opin.sym} -400 -390 0 0 {name=p8 lab=done}
+T {decision made} 4200 -690 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4240 -600 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4260 -630 0 1 {name=l201 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 4220 -600 0 0 {name=l202 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} 4260 -570 0 1 {name=l203 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4260 -600 0 1 {name=l204 sig_type=std_logic lab=vbat}
+T {nand of both latch buffers, light load} 4350 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4240 -430 0 0 {name=M34 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4260 -460 0 1 {name=l205 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 4220 -430 0 0 {name=l206 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 4260 -400 0 1 {name=l207 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4260 -430 0 1 {name=l208 sig_type=std_logic lab=vbat}
+T {matches M33} 4350 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4240 -260 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4260 -290 0 1 {name=l209 sig_type=std_logic lab=done}
+C {lab_pin.sym} 4220 -260 0 0 {name=l210 sig_type=std_logic lab=set_b}
+C {lab_pin.sym} 4260 -230 0 1 {name=l211 sig_type=std_logic lab=done_n}
+C {lab_pin.sym} 4260 -260 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4240 -90 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4260 -120 0 1 {name=l213 sig_type=std_logic lab=done_n}
+C {lab_pin.sym} 4220 -90 0 0 {name=l214 sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 4260 -60 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4260 -90 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {matches M35} 4350 -100 0 0 0.2 0.2 {}

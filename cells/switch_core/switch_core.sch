@@ -224,11 +224,11 @@ C {lab_pin.sym} 740 1230 0 1 {name=l149 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 700 1200 0 0 {name=l150 sig_type=std_logic lab=lo_off}
 C {lab_pin.sym} 740 1170 0 1 {name=l151 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 740 1200 0 1 {name=l152 sig_type=std_logic lab=vbat}
-T {taper of 5 into 1.6 pF} 780 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1200 0 0 {name=M51 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {nand of lo_off and zero_b, taper of 5 into 1.6 pF} 780 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1200 0 0 {name=M51 L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 1 {name=l153 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1060 1200 0 0 {name=l154 sig_type=std_logic lab=lo_off}
-C {lab_pin.sym} 1100 1230 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1230 0 1 {name=l155 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1100 1200 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 1200 0 0 {name=M52 L=0.5 W=20 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1460 1230 0 1 {name=l157 sig_type=std_logic lab=b3}
@@ -316,3 +316,101 @@ C {lab_pin.sym} 380 1770 0 1 {name=l217 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 340 1800 0 0 {name=l218 sig_type=std_logic lab=fc}
 C {lab_pin.sym} 380 1830 0 1 {name=l219 sig_type=std_logic lab=lout}
 C {lab_pin.sym} 380 1800 0 1 {name=l220 sig_type=std_logic lab=lout}
+C {ipin.sym} -300 -70 0 0 {name=p111 lab=zero_b}
+C {ipin.sym} -300 -40 0 0 {name=p112 lab=done}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=M56 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l301 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} -20 2000 0 0 {name=l302 sig_type=std_logic lab=zero_b}
+C {lab_pin.sym} 20 2030 0 1 {name=l303 sig_type=std_logic lab=a3}
+C {lab_pin.sym} 20 2000 0 1 {name=l304 sig_type=std_logic lab=vbat}
+T {crossing turns m3 on at once} 60 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 2000 0 0 {name=M57 L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 1970 0 1 {name=l305 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 340 2000 0 0 {name=l306 sig_type=std_logic lab=zero_b}
+C {lab_pin.sym} 380 2030 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2000 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 2000 0 0 {name=M58 L=0.5 W=30 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 1970 0 1 {name=l309 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 700 2000 0 0 {name=l310 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 740 2030 0 1 {name=l311 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 740 2000 0 1 {name=l312 sig_type=std_logic lab=vbat}
+T {m5 follows m3, a quarter of its gate} 780 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 2000 0 0 {name=M59 L=0.5 W=12 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 1970 0 1 {name=l313 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 1060 2000 0 0 {name=l314 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 1100 2030 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 2000 0 1 {name=l316 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 2000 0 0 {name=M5 L=0.5 W=200 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 1970 0 1 {name=l317 sig_type=std_logic lab=tx}
+C {lab_pin.sym} 1420 2000 0 0 {name=l318 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 1460 2030 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 2000 0 1 {name=l320 sig_type=std_logic lab=vss}
+T {m5 10 ohm, holds tx at ground between pulses} 1500 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=M72 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l321 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} -20 2200 0 0 {name=l322 sig_type=std_logic lab=p_on}
+C {lab_pin.sym} 20 2230 0 1 {name=l323 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 20 2200 0 1 {name=l324 sig_type=std_logic lab=vbat}
+T {damping latch, set by the decision, cleared by the charge} 60 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 2200 0 0 {name=M73 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 2170 0 1 {name=l325 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 340 2200 0 0 {name=l326 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 380 2230 0 1 {name=l327 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 380 2200 0 1 {name=l328 sig_type=std_logic lab=vbat}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 2200 0 0 {name=M74 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 2170 0 1 {name=l329 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 700 2200 0 0 {name=l330 sig_type=std_logic lab=p_on}
+C {lab_pin.sym} 740 2230 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2200 0 1 {name=l332 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 2200 0 0 {name=M75 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 2170 0 1 {name=l333 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 1060 2200 0 0 {name=l334 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 1100 2230 0 1 {name=l335 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 2200 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 2200 0 0 {name=M76 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 2170 0 1 {name=l337 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 1420 2200 0 0 {name=l338 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1460 2230 0 1 {name=l339 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1460 2200 0 1 {name=l340 sig_type=std_logic lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2200 0 0 {name=M77 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2170 0 1 {name=l341 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1780 2200 0 0 {name=l342 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 1820 2230 0 1 {name=l343 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 1820 2200 0 1 {name=l344 sig_type=std_logic lab=vbat}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=M78 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l345 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} -20 2400 0 0 {name=l346 sig_type=std_logic lab=done}
+C {lab_pin.sym} 20 2430 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l348 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 2400 0 0 {name=M79 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 2370 0 1 {name=l349 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 340 2400 0 0 {name=l350 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 380 2430 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2400 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 2400 0 0 {name=M80 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 2370 0 1 {name=l353 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 700 2400 0 0 {name=l354 sig_type=std_logic lab=p_on}
+C {lab_pin.sym} 740 2430 0 1 {name=l355 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 740 2400 0 1 {name=l356 sig_type=std_logic lab=vbat}
+T {off with the charge request, ahead of m1} 780 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 2400 0 0 {name=M81 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 2370 0 1 {name=l357 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 1060 2400 0 0 {name=l358 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 1100 2430 0 1 {name=l359 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 1100 2400 0 1 {name=l360 sig_type=std_logic lab=vbat}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 2400 0 0 {name=M82 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 2370 0 1 {name=l361 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 1420 2400 0 0 {name=l362 sig_type=std_logic lab=p_on}
+C {lab_pin.sym} 1460 2430 0 1 {name=l363 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 2400 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2400 0 0 {name=M83 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2370 0 1 {name=l365 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 1780 2400 0 0 {name=l366 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 1820 2430 0 1 {name=l367 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2400 0 1 {name=l368 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2600 0 0 {name=M6 L=0.5 W=14 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l369 sig_type=std_logic lab=lin}
+C {lab_pin.sym} -20 2600 0 0 {name=l370 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 20 2630 0 1 {name=l371 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l372 sig_type=std_logic lab=vss}
+T {lin damping 155 ohm, L/R 140 ns with the inductor} 60 2640 0 0 0.2 0.2 {}
