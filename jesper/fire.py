@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jesper import MeasurementError
+from jesper import MeasurementError, rails
 from jesper.waves import crossings, integrate, median_level, read_wrdata, window
 
 CLOAD_F = 120e-12
@@ -125,6 +125,7 @@ def measure(directory, cload=CLOAD_F, energy_clocks=ENERGY_CLOCKS, clock=CLOCK_S
         figures[f"il_start_ma_{number}"] = float(np.interp(starts[0], time, il)) * 1e3
 
     figures["m4_vgs_v"] = float(np.interp(calibrated.peak_time, time, record.get("m4_vgs")))
+    figures.update(rails.measure(record, strobes, vbat, CALIBRATED - 1))
 
     for number, pulse in enumerate(pulses[:STROBES], start=1):
         figures[f"vpk_v_{number}"] = pulse.peak_v

@@ -154,11 +154,11 @@ def _wells(subckt, path, mapping, full_name):
     for tokens in subckt.elements:
         nets.update(token for token in tokens[1:] if "=" not in token)
     junctions = []
-    for well, substrate, kind in WELLS.get(subckt.name, ()):
-        for net in (well, substrate):
+    for well, cathode, anode, kind in WELLS.get(subckt.name, ()):
+        for net in (cathode, anode):
             if net not in nets:
                 raise MeasurementError(f"{path}: {subckt.name} has no net {net} for its well junctions")
-        nodes = {"c": full_name(well, path, mapping), "a": full_name(substrate, path, mapping)}
+        nodes = {"c": full_name(cathode, path, mapping), "a": full_name(anode, path, mapping)}
         junctions.append(Device(f"{path}:{well}", kind, nodes))
     return junctions
 

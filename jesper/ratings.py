@@ -80,15 +80,26 @@ NWELL_SUBSTRATE = (Rating("c", "a", 16.0, True, "Device Details, 11V/16V NMOS an
 DEEP_NWELL_SUBSTRATE = (Rating("c", "a", 16.0, True, "Device Details, 20V isolated NMOS FET, deep n-well, "
                                                      "held to the n-well's 16 V"),)
 
-# well node, substrate node and junction of each drawn cell's wells, by the cell's own net names.
-# tx meets the substrate only through the floating island, so it is held to that island's deep n-well.
+# A cascode's own p-well at its source sits on a deep n-well, and the pair is the kit's p-well to
+# deep n-well junction, held as diode_pw2nd_11v0 is.
+PWELL_DEEP_NWELL = (Rating("c", "a", 11.0, True, "Diodes, p-well to deep n-well, held as diode_pw2nd_11v0"),)
+
+# The wells of each drawn cell that its netlist does not hold, by the cell's own net names: the net
+# that names the well, then the junction's cathode, anode and kind. tx meets the substrate only
+# through the floating island, so it is held to that island's deep n-well.
 WELLS = {
     "switch_core": (
-        ("boot", "vss", "nwell_substrate"),
-        ("lout", "vss", "deep_nwell_substrate"),
-        ("tx", "vss", "deep_nwell_substrate"),
+        ("vbat", "vbat", "vss", "nwell_substrate"),
+        ("boot", "boot", "vss", "nwell_substrate"),
+        ("lout", "lout", "vss", "deep_nwell_substrate"),
+        ("tx", "tx", "vss", "deep_nwell_substrate"),
+        ("cs1", "boot", "cs1", "pwell_deep_nwell"),
+        ("cs2", "boot", "cs2", "pwell_deep_nwell"),
     ),
 }
+
+# wells on pins whose dips below ground are judged as time beyond the rails, not as forward bias
+PIN_WELLS = {"lout", "tx"}
 
 RATINGS = {
     "nfet_g5v0d10v5": HV_NFET,
@@ -114,6 +125,7 @@ RATINGS = {
     "res_xhigh_po": XHIGH_PO,
     "nwell_substrate": NWELL_SUBSTRATE,
     "deep_nwell_substrate": DEEP_NWELL_SUBSTRATE,
+    "pwell_deep_nwell": PWELL_DEEP_NWELL,
 }
 
 

@@ -3,11 +3,12 @@ from pathlib import Path
 
 import numpy as np
 
-from jesper import MeasurementError
+from jesper import MeasurementError, rails
+from jesper.fire import CALIBRATED
 from jesper.netlist import flatten
-from jesper.ratings import is_mosfet, ratings
+from jesper.ratings import PIN_WELLS, WELLS, is_mosfet, ratings
 from jesper.rawfile import read_raw
-from jesper.waves import read_wrdata, time_and_charge_below
+from jesper.waves import crossings, median_level, read_wrdata, time_and_charge_below
 
 BELOW_LEVEL_V = -0.3
 WORST_LISTED = 5
@@ -74,6 +75,16 @@ def summarise(devices, voltage):
     return figures, ranked[:WORST_LISTED]
 
 
+def well_forward(devices, voltage):
+    """Largest forward bias of the drawn cells' wells, those on pins left out."""
+    kinds = {kind for wells in WELLS.values() for *_, kind in wells}
+    junctions = [device for device in devices
+                 if device.kind in kinds and device.path.rsplit(":", 1)[-1] not in PIN_WELLS]
+    if not junctions:
+        raise MeasurementError("no well junction of a drawn cell in the netlist")
+    return max(float(np.max(voltage(device.nodes["a"]) - voltage(device.nodes["c"]))) for device in junctions)
+
+
 def measure(directory, netlists):
     directory = Path(directory)
     record = read_wrdata(directory / "stress.txt")
@@ -94,4 +105,10 @@ def measure(directory, netlists):
         seconds, charge = time_and_charge_below(record.time, record.get(pin), record.get(current), BELOW_LEVEL_V)
         figures[f"{pin}_below_ns"] = seconds * 1e9
         figures[f"{pin}_below_pc"] = charge * 1e12
+    figures["well_forward_v"] = well_forward(devices, plot.voltage)
+
+    strobes = crossings(record.time, record.get("fire"), median_level(record, "vdd_pin") / 2, +1)
+    if strobes.size < CALIBRATED:
+        raise MeasurementError(f"stress.txt: {strobes.size} fire strobes found, {CALIBRATED} expected")
+    figures.update(rails.measure(record, strobes, median_level(record, "vbat_pin"), CALIBRATED - 1))
     return figures, ranked

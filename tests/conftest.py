@@ -24,6 +24,8 @@ IL_START_MA = (0.0, 0.4, -0.3, 0.2, -0.1)
 IPK_MA = (14.0, 16.0, 14.5, 15.2, 15.0)
 RESIDUAL_MA = (0.3, -0.2, 0.5, 0.1, 0.6)
 WIDTH_NS = HALF_SINE_NS * (1 - 2 * math.asin(0.1) / math.pi)
+# M3 turns on this long before the end of each half-sine, so lout is still up there
+M3_EARLY_NS = (0, 2, 4, 1, 3)
 
 
 def write_wrdata(path, columns):
@@ -41,8 +43,10 @@ def pwl(time_ns, points):
 
 
 def fire_columns(peaks=PEAKS_V, half_sines=(HALF_SINE_NS,) * 5, strobes=STROBES_NS, residual_5=RESIDUAL_MA[4],
-                 settle_offsets=(0.0,) * 5, second_bump=None, end_ns=3100, ready_after_enable=True):
-    """A fire record with known answers, sampled every 1 ns."""
+                 settle_offsets=(0.0,) * 5, second_bump=None, end_ns=3100, ready_after_enable=True,
+                 excursions=(), m3_early=M3_EARLY_NS):
+    """A fire record with known answers, sampled every 1 ns. excursions adds (column, start, ns,
+    volts) steps with 1 ns ramps, from start after the fifth strobe."""
     t = np.arange(0.0, end_ns + 0.5, 1.0)
     count = len(strobes)
     residuals = list(RESIDUAL_MA[:count])
@@ -50,6 +54,7 @@ def fire_columns(peaks=PEAKS_V, half_sines=(HALF_SINE_NS,) * 5, strobes=STROBES_
         residuals[4] = residual_5
 
     fire_points, gate_points, il_points = [(0, 0.0)], [(0, VBAT)], [(0, IL_START_MA[0])]
+    g2_points, g3_points = [(0, 0.0)], [(0, VBAT)]
     tx = np.zeros_like(t)
     for k, s in enumerate(strobes):
         fire_points += [(s - 1, 0.0), (s + 1, VDD), (s + 19, VDD), (s + 21, 0.0)]
@@ -60,6 +65,9 @@ def fire_columns(peaks=PEAKS_V, half_sines=(HALF_SINE_NS,) * 5, strobes=STROBES_
                       (s + 340, -0.9 * IPK_MA[k]), (s + 460, residuals[k]), (s + 480, following)]
 
         start = s + 160
+        g2_points += [(start - 1, 0.0), (start + 1, VBAT), (s + 339, VBAT), (s + 341, 0.0)]
+        m3_on = start + half_sines[k] - m3_early[k]
+        g3_points += [(start - 1, VBAT), (start + 1, 0.0), (m3_on - 1, 0.0), (m3_on + 1, VBAT)]
         inside = (t >= start) & (t <= start + half_sines[k])
         tx[inside] += peaks[k] * np.sin(np.pi * (t[inside] - start) / half_sines[k])
         following_strobe = strobes[k + 1] if k + 1 < count else end_ns
@@ -70,6 +78,8 @@ def fire_columns(peaks=PEAKS_V, half_sines=(HALF_SINE_NS,) * 5, strobes=STROBES_
             tx[inside] += 1.5 * np.sin(np.pi * (t[inside] - s - 380) / 40)
     fire_points.append((end_ns + 1, 0.0))
     gate_points.append((end_ns + 1, VBAT))
+    g2_points.append((end_ns + 1, 0.0))
+    g3_points.append((end_ns + 1, VBAT))
     il_points.append((end_ns + 1, 0.0))
 
     s5 = strobes[-1]
@@ -84,11 +94,19 @@ def fire_columns(peaks=PEAKS_V, half_sines=(HALF_SINE_NS,) * 5, strobes=STROBES_
         ready_points += [(299, 0.0), (301, VDD)]
     ready_points.append((end_ns + 1, ready_points[-1][1]))
 
+    lin = np.zeros_like(t)
+    lout = tx.copy()
+    steps = {"lin": lin, "lout": lout, "tx": tx}
+    for column, begin, length, volts in excursions:
+        begin += s5
+        steps[column] += pwl(t, [(0, 0.0), (begin, 0.0), (begin + 1, volts), (begin + 1 + length, volts),
+                                 (begin + 2 + length, 0.0), (end_ns + 1, 0.0)])
+
     return {
         "time": t * 1e-9,
         "tx": tx,
-        "lin": np.zeros_like(t),
-        "lout": np.zeros_like(t),
+        "lin": lin,
+        "lout": lout,
         "il": pwl(t, il_points) * 1e-3,
         "fire": pwl(t, fire_points),
         "enable": pwl(t, [(0, 0.0), (99, 0.0), (101, VDD), (end_ns + 1, VDD)]),
@@ -99,6 +117,8 @@ def fire_columns(peaks=PEAKS_V, half_sines=(HALF_SINE_NS,) * 5, strobes=STROBES_
                             (end_ns + 1, VBAT)]),
         "ibat": ibat_ma * 1e-3,
         "m1_gate": pwl(t, gate_points),
+        "g2": pwl(t, g2_points),
+        "g3": pwl(t, g3_points),
         "m4_vgs": 1.0 + t * 1e-3,
         "v(a)": np.zeros_like(t),
     }

@@ -1,7 +1,9 @@
 import pytest
 
-from conftest import (IL_START_MA, PEAKS_V, WIDTH_NS, assert_failed, figures_of, fire_columns, run_post,
-                      write_wrdata)
+import math
+
+from conftest import (HALF_SINE_NS, IL_START_MA, M3_EARLY_NS, PEAKS_V, VBAT, WIDTH_NS, assert_failed, figures_of,
+                      fire_columns, run_post, write_wrdata)
 from jesper import MeasurementError, fire
 
 
@@ -28,6 +30,48 @@ def test_known_record(fire_dir):
     for number, current in enumerate(IL_START_MA, start=1):
         assert figures[f"il_start_ma_{number}"] == pytest.approx(current, abs=1e-6)
     assert figures["m4_vgs_v"] == pytest.approx(3.75, abs=1e-9)
+
+    assert figures["below_ns"] == 0
+    assert figures["lin_beyond_ns"] == 0
+    assert figures["tx_rest_v"] == 0
+    turn_on = [peak * math.sin(math.pi * (HALF_SINE_NS - early) / HALF_SINE_NS)
+               for peak, early in zip(PEAKS_V, M3_EARLY_NS)]
+    assert figures["lout_m3_on_min_v"] == pytest.approx(min(turn_on), abs=1e-3)
+    assert figures["lout_m3_on_max_v"] == pytest.approx(max(turn_on), abs=1e-3)
+    assert max(turn_on) > 0.3 > min(turn_on)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_m3_turn_on_in_either_order(tmp_path, order):
+    early = (0, 1, 4, 2, 3)[::order]
+    figures = measure(tmp_path, m3_early=early, peaks=(6.7,) * 5)
+    assert figures["lout_m3_on_min_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["lout_m3_on_max_v"] == pytest.approx(6.7 * math.sin(math.pi * 176 / 180), abs=1e-3)
+
+
+@pytest.mark.parametrize("excursions, below, beyond", [
+    # lout 0.6 V under ground for 5 ns: under -0.3 V from half of each 1 ns ramp
+    ([("lout", 400, 5, -0.6)], 6.0, 0.0),
+    # tx and lout under ground apart, then overlapping, counted once where both are
+    ([("lout", 400, 5, -0.6), ("tx", 420, 3, -0.6)], 10.0, 0.0),
+    ([("lout", 400, 5, -0.6), ("tx", 402, 5, -0.6)], 8.0, 0.0),
+    # lin 0.6 V over the battery for 5 ns, then under ground
+    ([("lin", 500, 5, VBAT + 0.6)], 0.0, 5.0 + 2 * 0.6 / (VBAT + 0.6) * 0.5),
+    ([("lin", 520, 5, -0.6)], 0.0, 6.0),
+    # inside the 10 ns after the release at 460 ns, and running 4.5 ns past its end
+    ([("lin", 462, 3, -0.6)], 0.0, 0.0),
+    ([("lin", 467, 6, -0.6)], 0.0, 4.5),
+], ids=["lout", "apart", "overlap", "lin_high", "lin_low", "read", "past_read"])
+def test_beyond_the_rails(tmp_path, excursions, below, beyond):
+    figures = measure(tmp_path, excursions=excursions)
+    assert figures["below_ns"] == pytest.approx(below, abs=1e-6)
+    assert figures["lin_beyond_ns"] == pytest.approx(beyond, abs=1e-6)
+
+
+@pytest.mark.parametrize("offsets, rest", [((0.0, 0.08, 0.0, 0.0, 0.0), 0.08), ((0.0, 0.0, 0.0, 0.0, -0.12), 0.12),
+                                           ((0.05, 0.0, 0.0, -0.07, 0.0), 0.07)])
+def test_tx_between_pulses(tmp_path, offsets, rest):
+    assert measure(tmp_path, settle_offsets=offsets)["tx_rest_v"] == pytest.approx(rest, abs=1e-9)
 
 
 def test_reversed_residual(tmp_path):
@@ -88,7 +132,8 @@ def _replace_field(path, line_number, column, text):
 
 
 @pytest.mark.parametrize("damage", ["missing_file", "missing_column", "garbled", "truncated", "nan",
-                                    "short_record", "four_strobes", "no_ready"])
+                                    "short_record", "four_strobes", "no_ready",
+                                    "no_g3", "no_transfer"])
 def test_bad_input_fails(tmp_path, damage):
     columns = fire_columns(
         end_ns=2990 if damage == "short_record" else 3100,
@@ -96,6 +141,10 @@ def test_bad_input_fails(tmp_path, damage):
         ready_after_enable=damage != "no_ready")
     if damage == "missing_column":
         del columns["ibat"]
+    elif damage == "no_g3":
+        del columns["g3"]
+    elif damage == "no_transfer":
+        columns["g2"] = columns["g2"] * 0
     path = tmp_path / "fire.txt"
     write_wrdata(path, columns)
     if damage == "missing_file":

@@ -3,24 +3,24 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, assert_failed, figures_of, run_post, write_wrdata
+from conftest import CASES, STROBES_NS, assert_failed, figures_of, fire_columns, run_post, write_wrdata
 from jesper import MeasurementError, stress
 from jesper.netlist import flatten
 from jesper.waves import time_and_charge_below
 
 STRESS_CASE = CASES / "stress"
+COLUMNS = ("time", "tx", "lout", "lin", "fire", "vdd_pin", "vbat_pin", "m1_gate", "g2", "g3")
 
 
 def stress_columns():
-    """tx below -0.3 V for 50 ns carrying 2 mA out, lout for 20 ns carrying 1 mA in."""
-    t = np.arange(0.0, 400.5, 0.5)
-    return {
-        "time": t * 1e-9,
-        "tx": np.interp(t, [0, 100, 110, 150, 160, 400], [0, 0, -0.6, -0.6, 0, 0]),
-        "lout": np.interp(t, [0, 200, 210, 220, 230, 400], [0, 0, -0.6, -0.6, 0, 0]),
-        "itx": np.interp(t, [0, 99.5, 100, 160, 160.5, 400], [5e-3, 5e-3, 2e-3, 2e-3, 5e-3, 5e-3]),
-        "ilout": np.interp(t, [0, 199.5, 200, 230, 230.5, 400], [0, 0, -1e-3, -1e-3, 0, 0]),
-    }
+    """Five pulses as in the fire tests. After the fifth strobe tx is below -0.3 V for 50 ns carrying
+    2 mA out, and lout for 20 ns carrying 1 mA in."""
+    columns = fire_columns(excursions=[("tx", 100, 49, -0.6), ("lout", 400, 19, -0.6)])
+    columns = {name: columns[name] for name in COLUMNS}
+    t = columns["time"] * 1e9 - STROBES_NS[-1]
+    columns["itx"] = np.where((t > 99) & (t < 152), 2e-3, 5e-3)
+    columns["ilout"] = np.where((t > 399) & (t < 422), -1e-3, 0.0)
+    return columns
 
 
 @pytest.fixture
@@ -46,6 +46,12 @@ def test_ngspice_case(run_dir):
     assert figures["tx_below_pc"] == pytest.approx(100.0, abs=1e-6)
     assert figures["lout_below_ns"] == pytest.approx(20.0, abs=1e-6)
     assert figures["lout_below_pc"] == pytest.approx(-20.0, abs=1e-6)
+    # cs1 (2.7 V) sits 1.26 V above the deep n-well at boot (1.44 V), and the dips of tx and lout
+    # are left to below_ns
+    assert figures["well_forward_v"] == pytest.approx(1.26, abs=1e-3)
+    assert figures["below_ns"] == pytest.approx(70.0, abs=1e-6)
+    assert figures["lin_beyond_ns"] == 0
+    assert figures["tx_rest_v"] == 0
 
 
 def test_cells_from_run_folder(run_dir):
@@ -118,16 +124,22 @@ def test_below_ground_window():
     assert charge == pytest.approx(100e-12, rel=1e-9)
 
 
-@pytest.mark.parametrize("damage", ["no_txt", "no_raw", "missing_column", "truncated_raw", "missing_node"])
+@pytest.mark.parametrize("damage", ["no_txt", "no_raw", "missing_column", "truncated_raw", "missing_node",
+                                    "no_g2", "no_strobes"])
 def test_bad_input_fails(run_dir, damage):
     netlist = STRESS_CASE / "bench.spice"
     if damage == "no_txt":
         (run_dir / "stress.txt").unlink()
     elif damage == "no_raw":
         (run_dir / "stress.raw").unlink()
-    elif damage == "missing_column":
+    elif damage in ("missing_column", "no_g2", "no_strobes"):
         columns = stress_columns()
-        del columns["ilout"]
+        if damage == "missing_column":
+            del columns["ilout"]
+        elif damage == "no_g2":
+            del columns["g2"]
+        else:
+            columns["fire"] = columns["fire"] * 0
         write_wrdata(run_dir / "stress.txt", columns)
     elif damage == "truncated_raw":
         blob = (run_dir / "stress.raw").read_bytes()
@@ -144,6 +156,8 @@ CORE = [".subckt switch_core lout tx vbat vss",
         "xm4 tx g4 lout lout sky130_fd_pr__nfet_g5v0d10v5",
         "xc1 boot lout sky130_fd_pr__cap_mim_m3_1",
         "xd1 vbat boot sky130_fd_pr__diode_pd2nw_11v0",
+        "xm64 fa vbat cs1 cs1 sky130_fd_pr__nfet_g5v0d10v5",
+        "xm66 fb vbat cs2 cs2 sky130_fd_pr__nfet_g5v0d10v5",
         ".ends",
         "xdut lout_pin tx_pin bat 0 switch_core"]
 
@@ -155,21 +169,46 @@ CORE = [".subckt switch_core lout tx vbat vss",
     ("lout_pin", 16.5, True),
     ("lout_pin", 9.5, False),
     ("tx_pin", 16.5, True),
+    ("bat", 16.5, True),
+    ("xdut.cs1", -11.5, True),
+    ("xdut.cs2", -10.5, False),
 ])
 def test_well_junctions(tmp_path, net, volts, over):
     devices = _devices(tmp_path, CORE)
     wells = {device.path: device for device in devices if ":" in device.path}
     assert {path: (device.kind, device.nodes["c"], device.nodes["a"]) for path, device in wells.items()} == {
+        "xdut:vbat": ("nwell_substrate", "bat", "0"),
         "xdut:boot": ("nwell_substrate", "xdut.boot", "0"),
         "xdut:lout": ("deep_nwell_substrate", "lout_pin", "0"),
         "xdut:tx": ("deep_nwell_substrate", "tx_pin", "0"),
+        "xdut:cs1": ("pwell_deep_nwell", "xdut.boot", "xdut.cs1"),
+        "xdut:cs2": ("pwell_deep_nwell", "xdut.boot", "xdut.cs2"),
     }
     node = "xdut.boot" if net == "boot" else net
     waves = {"0": np.zeros(2), node: np.array([0.0, volts])}
+    if net == "boot":
+        # the cascode sources follow boot 3 V down, as they do while lout is up
+        waves["xdut.cs1"] = waves["xdut.cs2"] = np.array([0.0, volts - 3.0 if volts > 0 else 0.0])
     stresses = stress.pair_stresses(wells.values(), lambda name: waves.get(name, np.zeros(2)))
     assert sum(item.over for item in stresses) == int(over)
     worst = max(stresses, key=lambda item: item.usage)
-    assert worst.value_v == pytest.approx(max(volts, 0.0))
+    assert worst.value_v == pytest.approx(abs(volts) if volts < 0 and "cs" in net else max(volts, 0.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_well_forward(tmp_path, order):
+    devices = _devices(tmp_path, CORE)[::order]
+    waves = {"0": np.zeros(3), "xdut.boot": np.array([3.0, 3.0, 12.0]), "xdut.cs1": np.array([2.5, 3.4, 3.0]),
+             "xdut.cs2": np.array([0.0, 3.25, 3.0]), "lout_pin": np.array([0.0, -0.7, 9.0]),
+             "tx_pin": np.array([0.0, -0.8, 9.0]), "bat": np.full(3, 3.6)}
+    # cs1 0.4 V forward, cs2 0.25 V; the dips of lout and tx are not forward bias of a held well
+    assert stress.well_forward(devices, waves.__getitem__) == pytest.approx(0.4)
+
+
+def test_well_forward_needs_wells(tmp_path):
+    devices = _devices(tmp_path, ["xm1 a g 0 0 sky130_fd_pr__nfet_g5v0d10v5"])
+    with pytest.raises(MeasurementError, match="no well junction"):
+        stress.well_forward(devices, lambda name: np.zeros(2))
 
 
 def test_well_net_missing_fails(tmp_path):
