@@ -28,10 +28,15 @@ clout lout_pad 0 1p
 ctxp tx_pad 0 1p
 
 xdut vbat_dut vdd_dut 0 lin_dut lout_dut tx_dut clk enable fire code2 code1 code0 rst_n ready calibrated
-+ trim3 trim2 trim1 trim0 pulser
++ trim3 trim2 trim1 trim0 period4 period3 period2 period1 period0 pulser
 cready ready 0 50f
 ccal calibrated 0 50f
 ct3 trim3 0 50f
 ct2 trim2 0 50f
 ct1 trim1 0 50f
 ct0 trim0 0 50f
+cp4 period4 0 50f
+cp3 period3 0 50f
+cp2 period2 0 50f
+cp1 period1 0 50f
+cp0 period0 0 50f

@@ -1,26 +1,27 @@
 * jesper pulser, upper level
 
 .subckt pulser vbat vdd vss lin lout tx clk enable fire code2 code1 code0 rst_n ready calibrated
-+ trim3 trim2 trim1 trim0
++ trim3 trim2 trim1 trim0 period4 period3 period2 period1 period0
 
-* comparator decision into the logic
+* comparator decision and zero crossing into the logic
 xbcmp cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__buf_2
+xbzero cross vss vss vdd vdd cross_b sky130_fd_sc_hd__buf_2
 
 * sequencer
 * the bridges are ideal, so every line between the logic and an analog block passes a
-* standard-cell buffer. The pins clk to code0 and ready to trim0 meet the bridges directly:
+* standard-cell buffer. The pins clk to code0 and ready to period0 meet the bridges directly:
 * they reach no analog block, and a buffer on the clock pin alone took a third of the time points
-aadc [clk rst_n enable fire code2 code1 code0 cmp_b]
-+ [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp] adc_logic
+aadc [clk rst_n enable fire code2 code1 code0 cmp_b cross_b]
++ [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp d_zero] adc_logic
 .model adc_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-11 fall_delay=1e-11
-aseq [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp]
+aseq [d_clk d_rst d_enable d_fire d_code2 d_code1 d_code0 d_cmp d_zero]
 + [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe d_ref_en d_ref_hold
-+ d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0] sequencer_rtl
++ d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0 d_period4 d_period3 d_period2 d_period1 d_period0] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=1e-10
 adac [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe d_ref_en d_ref_hold
-+ d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0]
++ d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0 d_period4 d_period3 d_period2 d_period1 d_period0]
 + [s_m1 s_m1_rec s_dsel s_m2 s_m3_off s_m4_set s_m4_keep s_strobe s_ref_en s_ref_hold
-+ ready calibrated trim3 trim2 trim1 trim0] dac_logic
++ ready calibrated trim3 trim2 trim1 trim0 period4 period3 period2 period1 period0] dac_logic
 .model dac_logic dac_bridge out_low=0 out_high=1.8 out_undef=0 t_rise=1e-10 t_fall=1e-10
 
 * output buffers, logic to analog
@@ -52,12 +53,15 @@ xlu7 ref_hold hold hold_b vdd vbat vss level_up
 * opens with the end of the recycle command, while m1 is still held on
 xstb window m1_gate cmp_clk vbat vss strobe_gate
 
+* end of the transfer at lout's zero crossing, powered while M4 is kept on
+xzs keep lout zero_b cross vdd vbat vss zero_sense
+
 * residual sense
 xref ref_en hold vref vbat vss reference
 xcmp cmp_clk lin vref cmp vdd vbat vss done comparator
 
 * power stage
-xsw p_on n_on lo_off set clr lin lout tx vbat vss m1_gate vbat done switch_core
+xsw p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done switch_core
 
 * estimated wire loads between the blocks
 * the drawn core's extraction holds its own straps on lin, lout and tx
@@ -71,6 +75,9 @@ cw_hold hold vss 30f
 cw_vref vref vss 30f
 cw_cmp cmp vss 10f
 cw_done done vss 20f
+cw_zero_b zero_b vss 20f
+cw_cross cross vss 10f
+cw_keep keep vss 30f
 cw_window window vss 20f
 cw_m1_gate m1_gate vss 30f
 .ends pulser
