@@ -18,6 +18,9 @@ RESPONSE_S = 30e-9
 STROBE_S = 120e-9
 DECISION_S = 8e-9
 
+# lout's falls through ground in zero.sp, fast then slow
+ZERO_SLOPES_V_S = (0.21e9, 0.07e9)
+
 # off-chip parts of the benches
 INDUCTANCE_H = 27e-6
 INDUCTOR_R = 29.6
@@ -143,6 +146,8 @@ def drive_figures(path):
     release_b = rec_fall[1] + figures["m1_off_recycle"]
     figures["fine_step"] = (release_a - rec_fall[0]) - figures["m1_off_recycle"]
     figures["strobe_delay"] = _response(record, "cmp_clk", half_battery, +1, release_b, STROBE_S)
+    strobe = release_b + figures["strobe_delay"]
+    figures["damp_delay"] = _response(record, "xsw.gd", half_battery, +1, strobe)
 
     start = m1_rise[0]
     end = start + ENERGY_CLOCKS * CLOCK_S
@@ -154,7 +159,7 @@ def drive_figures(path):
 
 
 def switch_figures(text):
-    names = ("clin_pf", "r1_ohm", "r2_ohm", "r3_ohm", "r4_ohm", "diode_low_v", "diode_high_v")
+    names = ("clin_pf", "r1_ohm", "r2_ohm", "r3_ohm", "r4_ohm", "diode_low_v", "diode_high_v", "r_damp_ohm")
     values = printed_values(text, names, "switches.log")
     figures = {
         "lin_c": values["clin_pf"] * 1e-12,
@@ -164,6 +169,7 @@ def switch_figures(text):
         "r4": values["r4_ohm"],
         "diode_low": values["diode_low_v"],
         "diode_high": values["diode_high_v"],
+        "r_damp": values["r_damp_ohm"],
     }
     for name, value in figures.items():
         if value <= 0:
@@ -193,6 +199,27 @@ def sense_figures(path):
     }
 
 
+def zero_figures(path):
+    """zero_sense's threshold on lout and its delays to M3's gate and to the sequencer's input,
+    from where lout stands as M3 turns on at two slopes of its fall."""
+    record = read_wrdata(path)
+    vbat = float(np.median(record.get("vb")))
+    vdd = float(np.median(record.get("vdd_pin")))
+    source = record.get("lout_src")
+    m3_on = _edges(record, "g3", vbat / 2, +1, 2)
+    seen = _edges(record, "cross_b", vdd / 2, +1, 2)
+    fast, slow = ZERO_SLOPES_V_S
+    at_m3 = np.interp(m3_on, record.time, source)
+    at_seen = np.interp(seen, record.time, source)
+    delay = float(at_m3[1] - at_m3[0]) / (fast - slow)
+    threshold = float(at_m3[0]) + fast * delay
+    cross_delay = float(threshold - at_seen[0]) / fast
+    if delay <= 0 or cross_delay <= 0:
+        raise MeasurementError(f"{record.path.name}: zero_sense reads ahead of lout "
+                               f"({delay * 1e9:.2f} and {cross_delay * 1e9:.2f} ns)")
+    return {"zero_threshold_v": threshold, "zero_delay": delay, "cross_delay": cross_delay}
+
+
 def pulse_figures(path):
     """Peak and peak current of the one transistor pulse of pulse.sp."""
     record = read_wrdata(path)
@@ -207,14 +234,15 @@ def pulse_figures(path):
             "ipk": float(np.max(window(record.time, record.get("il"), strobes[0], record.time[-1])[1]))}
 
 
-def corner_parameters(drive, switches, sense, vbat):
-    """The model's parameters from the three block runs at one corner."""
+def corner_parameters(drive, switches, sense, zero, vbat):
+    """The model's parameters from the four block runs at one corner."""
     values = {"vbat": vbat, "inductance": INDUCTANCE_H, "inductor_r": INDUCTOR_R, "battery_r": BATTERY_R,
               "load_c": CLOAD_F + PAD_F}
     values.update(switches)
     values.update(drive)
     values["threshold_v"] = sense["threshold_v"]
     values["polarity"] = sense["polarity"]
+    values.update(zero)
     return values
 
 

@@ -30,12 +30,13 @@ def run(directory):
     vbat = float(blocks.environment_value("SIGNOFF_VBAT"))
 
     logs = {}
-    for name in ("switches", "drive", "sense"):
+    for name in ("switches", "drive", "sense", "zero"):
         logs[name] = blocks.run_deck(blocks.write_deck(name, directory, header, netlist))
     drive = blocks.drive_figures(directory / "drive.txt")
     switches = blocks.switch_figures(logs["switches"])
     sense = blocks.sense_figures(directory / "sense.txt")
-    values = blocks.corner_parameters(drive, switches, sense, vbat)
+    zero = blocks.zero_figures(directory / "zero.txt")
+    values = blocks.corner_parameters(drive, switches, sense, zero, vbat)
     params = Parameters.from_mapping(values)
     (directory / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
 
@@ -79,6 +80,13 @@ def run(directory):
         "m1_off_recycle_ns": params.m1_off_recycle * 1e9,
         "fine_step_ns": params.fine_step * 1e9,
         "strobe_delay_ns": params.strobe_delay * 1e9,
+        "zero_threshold_mv": params.zero_threshold_v * 1e3,
+        "zero_delay_ns": params.zero_delay * 1e9,
+        "cross_delay_ns": params.cross_delay * 1e9,
+        "r_damp_ohm": params.r_damp,
+        "damp_delay_ns": params.damp_delay * 1e9,
+        "transfer_clocks": calibrated.transfer_clocks,
+        "carried_ma": calibrated.start_current * 1e3,
         "threshold_mv": params.threshold_v * 1e3,
         "offset_mv": (params.threshold_v - sense["vref"]) * 1e3,
         "drive_energy_pj": params.drive_energy * 1e12,

@@ -15,6 +15,7 @@ DELAYS_NS = {"m1_on": 1.7, "m1_off": 2.0, "m2_on": 3.1, "m2_off": 1.9, "m3_off":
              "m1_on_recycle": 3.4, "m1_off_recycle": 7.6}
 FINE_NS = 4.7
 STROBE_NS = 7.4
+DAMP_NS = 2.6
 
 
 def logic(t, edges, high=VDD):
@@ -25,7 +26,7 @@ def logic(t, edges, high=VDD):
     return pwl(t, points)
 
 
-def drive_columns(delays=DELAYS_NS, fine=FINE_NS, strobe=STROBE_NS):
+def drive_columns(delays=DELAYS_NS, fine=FINE_NS, strobe=STROBE_NS, damp=DAMP_NS):
     t = np.arange(0.0, 1720.0, 0.05)
     on = []
     for number, (rise, fall) in enumerate(M1_EDGES):
@@ -42,6 +43,7 @@ def drive_columns(delays=DELAYS_NS, fine=FINE_NS, strobe=STROBE_NS):
     g3 = VBAT - logic(t, [(rise + delays["m3_off"], fall + delays["m3_on"]) for rise, fall in M2_EDGES], VBAT)
     releases = [on[1][1], on[3][1]]
     cmp_clk = logic(t, [(release + strobe, release + strobe + 30) for release in releases], VBAT)
+    gd = logic(t, [(release + strobe + damp, next_rise) for release, next_rise in zip(releases, (1200, 1700))], VBAT)
     return {
         "time": t * 1e-9,
         "s_m1": logic(t, M1_EDGES),
@@ -52,6 +54,7 @@ def drive_columns(delays=DELAYS_NS, fine=FINE_NS, strobe=STROBE_NS):
         "cmp_clk": cmp_clk,
         "xsw.g2": g2,
         "xsw.g3": g3,
+        "xsw.gd": gd,
         "m4_vgs": np.zeros_like(t),
         "vb": np.full_like(t, VBAT),
         "vdd_dut": np.full_like(t, VDD),
@@ -68,6 +71,7 @@ def test_drive_known_delays(tmp_path):
         assert figures[name] * 1e9 == pytest.approx(value, abs=0.02), name
     assert figures["fine_step"] * 1e9 == pytest.approx(FINE_NS, abs=0.03)
     assert figures["strobe_delay"] * 1e9 == pytest.approx(STROBE_NS, abs=0.03)
+    assert figures["damp_delay"] * 1e9 == pytest.approx(DAMP_NS, abs=0.03)
     assert figures["drive_energy"] == pytest.approx(VBAT * 1e-3 * 100e-9, rel=1e-3)
 
 
@@ -76,9 +80,10 @@ def test_drive_late_strobe_is_measured(tmp_path):
     assert blocks.drive_figures(tmp_path / "drive.txt")["strobe_delay"] * 1e9 == pytest.approx(75.0, abs=0.03)
 
 
-def test_drive_gate_that_never_moves_fails(tmp_path):
+@pytest.mark.parametrize("gate", ["xsw.g2", "xsw.gd"])
+def test_drive_gate_that_never_moves_fails(tmp_path, gate):
     columns = drive_columns()
-    columns["xsw.g2"] = np.zeros_like(columns["time"])
+    columns[gate] = np.zeros_like(columns["time"])
     write_wrdata(tmp_path / "drive.txt", columns)
     with pytest.raises(MeasurementError):
         blocks.drive_figures(tmp_path / "drive.txt")
@@ -138,6 +143,7 @@ r3_ohm = 2.7084749883e+00
 r4_ohm = 1.5839728577e+00
 diode_low_v = 7.8990260000e-01
 diode_high_v = 1.0038280000e+00
+r_damp_ohm = 1.5523000000e+02
 """
 
 
@@ -146,6 +152,7 @@ def test_switches_known_values():
     assert figures["lin_c"] == pytest.approx(3.3058858872e-12)
     assert figures["r4"] == pytest.approx(1.5839728577)
     assert figures["diode_high"] == pytest.approx(1.003828)
+    assert figures["r_damp"] == pytest.approx(155.23)
 
 
 @pytest.mark.parametrize("edit", [
@@ -158,6 +165,46 @@ def test_switches_known_values():
 def test_switches_bad_log_fails(edit):
     with pytest.raises(MeasurementError):
         blocks.switch_figures(edit(SWITCHES_LOG))
+
+
+ZERO_THRESHOLD_V = 0.42
+ZERO_DELAY_NS = 2.3
+CROSS_DELAY_NS = 3.1
+
+
+def zero_columns(threshold=ZERO_THRESHOLD_V, delay=ZERO_DELAY_NS, cross_delay=CROSS_DELAY_NS):
+    """lout falling through the threshold at 0.21 and then 0.07 V/ns, M3 on and the sequencer's
+    input up after their delays."""
+    t = np.arange(0.0, 1700.0, 0.05)
+    source = pwl(t, [(0, 0), (200, 0), (250, 6), (300, 6), (300 + 6.5 / 0.21, -0.5), (600, -0.5), (700, 0),
+                     (900, 0), (950, 6), (1000, 6), (1000 + 6.5 / 0.07, -0.5), (1500, -0.5), (1600, 0)])
+    crossings = [300 + (6 - threshold) / 0.21, 1000 + (6 - threshold) / 0.07]
+    return {"time": t * 1e-9, "lout_src": source, "lout": source,
+            "g3": logic(t, [(crossing + delay, end) for crossing, end in zip(crossings, (600, 1500))], VBAT),
+            "cross_b": logic(t, [(crossing + cross_delay, end) for crossing, end in zip(crossings, (605, 1505))]),
+            "vb": np.full_like(t, VBAT), "vdd_pin": np.full_like(t, VDD)}
+
+
+def test_zero_known_threshold_and_delays(tmp_path):
+    write_wrdata(tmp_path / "zero.txt", zero_columns())
+    figures = blocks.zero_figures(tmp_path / "zero.txt")
+    assert figures["zero_threshold_v"] == pytest.approx(ZERO_THRESHOLD_V, abs=0.005)
+    assert figures["zero_delay"] * 1e9 == pytest.approx(ZERO_DELAY_NS, abs=0.05)
+    assert figures["cross_delay"] * 1e9 == pytest.approx(CROSS_DELAY_NS, abs=0.05)
+
+
+def test_zero_ahead_of_lout_fails(tmp_path):
+    write_wrdata(tmp_path / "zero.txt", zero_columns(delay=-1.0))
+    with pytest.raises(MeasurementError):
+        blocks.zero_figures(tmp_path / "zero.txt")
+
+
+def test_zero_without_m3_fails(tmp_path):
+    columns = zero_columns()
+    columns["g3"] = np.zeros_like(columns["time"])
+    write_wrdata(tmp_path / "zero.txt", columns)
+    with pytest.raises(MeasurementError):
+        blocks.zero_figures(tmp_path / "zero.txt")
 
 
 def test_pulse_peak(tmp_path):
@@ -181,6 +228,6 @@ def test_pulse_peak(tmp_path):
 
 def test_missing_files_fail(tmp_path):
     for function, name in ((blocks.drive_figures, "drive.txt"), (blocks.sense_figures, "sense.txt"),
-                           (blocks.pulse_figures, "pulse.txt")):
+                           (blocks.pulse_figures, "pulse.txt"), (blocks.zero_figures, "zero.txt")):
         with pytest.raises(MeasurementError):
             function(tmp_path / name)

@@ -11,7 +11,9 @@ def pulse(peak_v=6.6, residual_pct=1.0, energy_ratio=0.27):
     ipk = 0.015
     return Pulse(code=6, trim=0, peak_v=peak_v, peak_time=0.0, ipk=ipk, transfer_end_current=-0.013,
                  release_time=4e-7, residual_current=residual_pct / 100 * ipk, battery_energy=0.0,
-                 energy=0.0, energy_ratio=energy_ratio, decision=0, dumped_energy=0.0, below_ground_s=0.0)
+                 energy=0.0, energy_ratio=energy_ratio, decision=0, dumped_energy=0.0, below_ground_s=0.0,
+                 start_current=0.0, crossing_time=3e-7, transfer_clocks=10, damping_time=4.2e-7,
+                 damping_current=1e-3)
 
 
 def test_nominal_point_misses_nothing():

@@ -53,7 +53,9 @@ xstb window m1_gate cmp_clk vbat_dut 0 strobe_gate
 xref ref_en hold vref vbat_dut 0 reference
 xcmp cmp_clk lin vref cmp vdd_dut vbat_dut 0 done comparator
 xbcmp cmp 0 0 vdd_dut vdd_dut cmp_b sky130_fd_sc_hd__buf_2
-xsw p_on n_on lo_off set clr lin lout tx vbat_dut 0 m1_gate vbat_dut done switch_core
+xzs keep lout zero_b cross vdd_dut vbat_dut 0 zero_sense
+xbzero cross 0 0 vdd_dut vdd_dut cross_b sky130_fd_sc_hd__buf_2
+xsw p_on n_on lo_off set clr lin lout tx vbat_dut 0 m1_gate zero_b done switch_core
 
 * wire loads of the upper level
 cw_p_on p_on 0 40f
@@ -67,6 +69,10 @@ cw_vref vref 0 30f
 cw_cmp cmp 0 10f
 cw_window window 0 20f
 cw_m1_gate m1_gate 0 30f
+cw_done done 0 20f
+cw_zero_b zero_b 0 20f
+cw_cross cross 0 10f
+cw_keep keep 0 30f
 
 * power nodes held where the switches carry no current: lin at the battery, lout and tx at ground
 vlin lin_src 0 {vbat}
@@ -78,7 +84,7 @@ clout lout 0 1p
 ctx tx 0 1p
 
 .control
-save s_m1 s_m1_rec s_m2 s_m3_off m1_gate cmp_clk lout xsw.g2 xsw.g3 xsw.g4 vbat_dut vdd_dut i(vibat) i(vidd)
+save s_m1 s_m1_rec s_m2 s_m3_off m1_gate cmp_clk lout xsw.g2 xsw.g3 xsw.g4 xsw.gd vbat_dut vdd_dut i(vibat) i(vidd)
 tran 0.5n 1720n
 let vb = v(vbat_dut)
 let m4_vgs = v(xsw.g4) - v(lout)
@@ -87,6 +93,6 @@ let idd = i(vidd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata drive.txt s_m1 s_m1_rec s_m2 s_m3_off m1_gate cmp_clk xsw.g2 xsw.g3 m4_vgs vb vdd_dut ibat idd
+wrdata drive.txt s_m1 s_m1_rec s_m2 s_m3_off m1_gate cmp_clk xsw.g2 xsw.g3 xsw.gd m4_vgs vb vdd_dut ibat idd
 .endc
 .end

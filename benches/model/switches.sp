@@ -1,4 +1,4 @@
-model block run: on-resistance of M1 to M4 at their own gate drive, body diodes and the capacitance of lin
+model block run: on-resistance of M1 to M4 and of the damping switch at their own gate drive, body diodes and the capacitance of lin
 
 * the model bench includes the corner's header and cells above this line
 
@@ -21,10 +21,17 @@ rclr clr_src clr 500
 rset set_src set 500
 rlo_off lo_off_src lo_off 500
 
+* damping of lin: the comparator's decision sets the latch at 870 ns, with M3 off. The latch is
+* started cleared, because ngspice's operating point could leave it halfway and load lin in the
+* ac run
+vdone done_src 0 pwl(0 0 870n 0 872n {vbat} 880n {vbat} 882n 0)
+rdone done_src done 500
+.nodeset v(xcore.dq)=0 v(xcore.dqb)={vbat}
+
 * lin through 240 ohm: 0.9 vbat for the capacitance at t = 0, then ground for M1, the battery
 * for M2, and 3.6 V beyond either rail with both off for the body diodes
 vlin lin_src 0 pwl(0 {0.9*vbat} 50n {0.9*vbat} 52n 0 250n 0 252n {vbat} 430n {vbat} 432n -3.6
-+ 500n -3.6 502n {vbat+3.6} 580n {vbat+3.6} 582n {vbat})
++ 500n -3.6 502n {vbat+3.6} 580n {vbat+3.6} 582n {vbat} 850n {vbat} 852n 0.5)
 rlin lin_src lin 240
 iac 0 lin dc 0 ac 1
 
@@ -38,10 +45,10 @@ rtx tx 0 220
 clin lin 0 1p
 clout lout 0 1p
 ctx tx 0 1p
-xcmp 0 lin vref cmp vdd_pin vbat_pin 0 done comparator
+xcmp 0 lin vref cmp vdd_pin vbat_pin 0 done_cmp comparator
 vref vref 0 {0.9*vbat}
 
-xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin 0 switch_core
+xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin done switch_core
 cm1g m1_gate 0 30f
 
 .control
@@ -49,7 +56,7 @@ ac lin 1 10meg 10meg
 let clin_pf = imag(1 / v(lin) - 1 / 240) / (2 * pi * 10e6) * 1e12
 print clin_pf
 
-tran 0.5n 850n
+tran 0.5n 950n
 meas tran vb1 find v(vbat_pin) at=190n
 meas tran v1 find v(lin) at=190n
 meas tran v2 find v(lin) at=390n
@@ -60,12 +67,14 @@ meas tran vd_high find v(lin) at=570n
 meas tran vb5 find v(vbat_pin) at=570n
 meas tran v4 find v(lout) at=840n
 meas tran t4 find v(tx) at=840n
+meas tran v6 find v(lin) at=940n
 let r1_ohm = (vb1 - v1) / (v1 / 240)
 let r2_ohm = v2 / ((s2 - v2) / 240)
 let r3_ohm = v3 / ((0.5 - v3) / 30)
 let r4_ohm = (v4 - t4) / (t4 / 220)
 let diode_low_v = -vd_low
 let diode_high_v = vd_high - vb5
-print r1_ohm r2_ohm r3_ohm r4_ohm diode_low_v diode_high_v
+let r_damp_ohm = v6 / ((0.5 - v6) / 240)
+print r1_ohm r2_ohm r3_ohm r4_ohm diode_low_v diode_high_v r_damp_ohm
 .endc
 .end
