@@ -12,7 +12,8 @@ from jesper.model_bench import TOLERANCES
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BATTERIES = (3.24, 3.6, 3.96)
 CODES = (2, 3, 4, 5, 6)
-TRANSISTOR_CODES = (2, 4, 6)
+# code, load in pF and fire spacing in clocks of each transistor run at tt
+TRANSISTOR_RUNS = ((2, 120, 25), (4, 120, 25), (6, 120, 25), (6, 96, 24), (6, 144, 25))
 
 # the specification's rows that a sweep point is held to
 PEAK_MIN_V, PEAK_MAX_V = 5.0, 8.5
@@ -80,19 +81,27 @@ def sweep_corner(corner, params):
     return rows
 
 
-def transistor_run(root, corner, code, project_root=blocks.ROOT):
-    """Five fires at one code on the transistors, through the corner's header and cells of the
-    model bench's run."""
+def transistor_run(root, corner, code, load_pf=120, spacing=25, project_root=blocks.ROOT):
+    """Five fires at one code, load and spacing on the transistors, through the corner's header and
+    cells of the model bench's run."""
     folder = corner_folder(root, corner)
-    directory = Path(root) / "fire" / f"{corner}_code{code}"
+    directory = Path(root) / "fire" / f"{corner}_code{code}_{load_pf}pf"
     directory.mkdir(parents=True, exist_ok=True)
     deck = blocks.write_deck("fire_code", directory, folder / "header.spice", folder / "cells.spice", project_root)
-    deck.write_text(deck.read_text().replace(".param code=6", f".param code={code}"))
+    text = deck.read_text()
+    for old, new in ((".param code=6", f".param code={code}"), (".param load=120p", f".param load={load_pf}p"),
+                     (".param strobe_period=500n", f".param strobe_period={spacing * fire.CLOCK_S * 1e9:g}n")):
+        if old not in text:
+            raise MeasurementError(f"{deck.name}: no line '{old}' to set")
+        text = text.replace(old, new)
+    deck.write_text(text)
     blocks.run_deck(deck)
-    figures = fire.measure(directory)
-    return {"corner": corner, "code": code, "peak_v": round(figures["vpk_v"], 3),
-            "residual_pct": round(figures["residual_pct"], 2), "energy_ratio": round(figures["energy_ratio"], 3),
-            "good_pulses": figures["good_pulses"], "folder": str(directory)}
+    figures = fire.measure(directory, cload=load_pf * 1e-12)
+    return {"corner": corner, "code": code, "load_pf": load_pf, "spacing": spacing,
+            "peak_v": round(figures["vpk_v"], 3), "residual_pct": round(figures["residual_pct"], 2),
+            "energy_ratio": round(figures["energy_ratio"], 3), "good_pulses": figures["good_pulses"],
+            "below_ns": round(figures["below_ns"], 2), "lin_beyond_ns": round(figures["lin_beyond_ns"], 2),
+            "folder": str(directory)}
 
 
 def write_table(rows, path, columns=COLUMNS):
@@ -125,16 +134,19 @@ def main(argv=None):
         (out / "model_search.json").write_text(json.dumps(searches, indent=1) + "\n")
 
         if arguments.transistors:
-            with ThreadPoolExecutor(max_workers=len(TRANSISTOR_CODES)) as pool:
-                runs = list(pool.map(lambda code: transistor_run(arguments.runs, "tt", code), TRANSISTOR_CODES))
+            with ThreadPoolExecutor(max_workers=len(TRANSISTOR_RUNS)) as pool:
+                runs = list(pool.map(lambda run: transistor_run(arguments.runs, "tt", *run), TRANSISTOR_RUNS))
             params = load_parameters(arguments.runs, "tt")
             for run in runs:
-                pulse, _, trim = calibrated_pulse(params, run["code"])
+                point = params.with_tolerance(load_c=run["load_pf"] / 120)
+                pulse, _, trim = calibrated_pulse(point, run["code"], spacing=run["spacing"])
                 run.update(model_peak_v=round(pulse.peak_v, 3), model_residual_pct=round(pulse.residual_pct, 2),
-                           model_energy_ratio=round(pulse.energy_ratio, 3))
+                           model_energy_ratio=round(pulse.energy_ratio * 120 / run["load_pf"], 3),
+                           model_dumped_nj=round(pulse.dumped_energy * 1e9, 4))
             write_table(runs, out / "model_transistors.csv",
-                        ("corner", "code", "peak_v", "model_peak_v", "residual_pct", "model_residual_pct",
-                         "energy_ratio", "model_energy_ratio", "good_pulses"))
+                        ("corner", "code", "load_pf", "spacing", "peak_v", "model_peak_v", "residual_pct",
+                         "model_residual_pct", "energy_ratio", "model_energy_ratio", "model_dumped_nj",
+                         "good_pulses", "below_ns", "lin_beyond_ns"))
     except (MeasurementError, ModelError) as error:
         print(f"jesper.sweep: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,8 @@
-model sweep transistor run: enable, then five fires 25 clocks apart at the code of the parameter code, 120 pF
+model sweep transistor run: enable, then five fires at the code, load and spacing of the parameters
 
 * the sweep includes the corner's header and cells above this line
 .param code=6
+.param load=120p
 .param strobe_period=500n
 .include "$ROOT/spice/pulser.spice"
 .include "$ROOT/benches/environment.spice"
@@ -16,7 +17,7 @@ vc2 code2_src 0 {vdd*floor(code/4)}
 vc1 code1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 code0_src 0 {vdd*(code-2*floor(code/2))}
 
-ctx tx_pad 0 120p
+ctx tx_pad 0 {load}
 vil lin_pad lin_l 0
 lser lin_l lin_r 27u
 rser lin_r lout_pad 29.6
