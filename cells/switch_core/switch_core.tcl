@@ -242,7 +242,7 @@ rect nwell [expr {-$H - 2.7}] -6.95 [expr {$H + 2.7}] 32.15
 # p+ ring to vss, for the holes that lin injects when it rises above the battery
 ring p [expr {-$H - 4.2}] -8.45 [expr {$H + 4.2}] 33.65
 
-# M2 and M3, a row of 80 fingers each
+# M2 and M3, a row of 80 fingers each, with M6 beside M2 and M5 beside M3
 set yM2 -17.5
 set yM3 -30.1
 fet M2 nfet 10 0.5 80 0 $yM2
@@ -261,12 +261,33 @@ foreach name {M2 M3} y [list $yM2 $yM3] {
     rect m2 [expr {-$H - 1.2}] [expr {$y - 5.59}] [expr {-$H - 0.6}] [expr {$y + 5.59}]
 }
 
+# right end of the row, and the gate buses of M5 and M6, which come down on
+# metal2 from over the top of the cell
+set xr 59.5
+set xg5 38.5
+set xgd 39.6
+foreach {name w nf x y bus} [list M6 7 2 42.0 $yM2 $xgd  M5 10 20 48.9 $yM3 $xg5] {
+    fet $name nfet $w 0.5 $nf $x $y
+    gatebar $name 1 0.2 [expr {$bus - 0.3}]
+    gatebar $name -1 0.2 [expr {$bus - 0.3}]
+    foreach side {1 -1} {
+        set yb [expr {$y + $side * ($w / 2.0 + 0.375)}]
+        via1 [expr {$bus - 0.2}] [expr {$yb - 0.165}] [expr {$bus + 0.2}] [expr {$yb + 0.165}]
+    }
+}
+lappend bands(lin) [band M6 1 1]
+lappend bands(vss) [band M6 0 -1]
+lappend bands(vss) [band M5 0 1]
+lappend bands(tx) [band M5 1 -1]
+rect m2 [expr {$xg5 - 0.3}] [expr {$yM3 - 5.59}] [expr {$xg5 + 0.3}] 39.05
+rect m2 [expr {$xgd - 0.3}] [expr {$yM2 - 4.09}] [expr {$xgd + 0.3}] 40.05
+
 # p+ ring to vss with a strip between the two rows, then an n-well collector
-# ring to vbat for the electrons that lin and lout inject below ground
-ring p [expr {-$H - 2.3}] -36.65 [expr {$H + 2.3}] -10.95
-tie p [expr {-$H - 2.05}] -24.05 [expr {$H + 2.05}] -23.55 0.45
-frame nwell [expr {-$H - 4.3}] -38.4 [expr {$H + 4.3}] -9.15 1.2
-ring_on n [expr {-$H - 3.7}] -37.8 [expr {$H + 3.7}] -9.75
+# ring to vbat for the electrons that lin, lout and tx inject below ground
+ring p [expr {-$H - 2.3}] -36.65 $xr -10.95
+tie p [expr {-$H - 2.05}] -24.05 [expr {$xr - 0.25}] -23.55 0.45
+frame nwell [expr {-$H - 4.3}] -38.4 [expr {$xr + 2.0}] -9.15 1.2
+ring_on n [expr {-$H - 3.7}] -37.8 [expr {$xr + 1.4}] -9.75
 
 # M4, two rows in the island
 set yM4 {-63.35 -50.75}
@@ -284,7 +305,7 @@ foreach name {M4a M4b} y $yM4 {
 rect m2 [expr {$H + 0.6}] -68.94 [expr {$H + 1.2}] -45.16
 
 # p-well ties at lout
-set xi 57.0
+set xi 79.5
 ring p [expr {-$H - 2.3}] -69.9 [expr {$xi + 0.5}] -44.2
 tie p [expr {-$H - 2.05}] -57.3 [expr {$xi + 0.25}] -56.8 0.45
 # deep n-well ring at lout, then p+ ring to vss
@@ -293,17 +314,20 @@ frame nwell [expr {-$H - 4.15}] -71.75 [expr {$xi + 2.35}] -42.35 1.58
 ring_on n [expr {-$H - 3.36}] -70.96 [expr {$xi + 1.56}] -43.14
 ring p [expr {-$H - 5.65}] -73.25 [expr {$xi + 3.85}] -40.1
 
-# spines
+# spines, with the tx strap up to M5 and the vbat strap over the boot region
 set sx [expr {$H + 6.0}]
 set spines(vbat) [list [expr {-$sx}] 26.0 $sx 37.0]
-set spines(lin) [list [expr {-$sx}] -17.0 $sx -0.6]
-set spines(vss) [list [expr {-$sx}] -30.0 $sx -17.6]
-set spines(lout) [list [expr {-$sx}] -49.9 $sx -30.6]
-set spines(tx) [list [expr {-$sx}] -76.0 $sx -64.0]
+set spines(lin) [list [expr {-$sx}] -17.0 45.0 -0.6]
+set spines(vss) [list [expr {-$sx}] -30.0 58.0 -17.6]
+set spines(lout) [list [expr {-$sx}] -49.9 35.4 -30.6]
+set spines(tx) [list [expr {-$sx}] -76.0 58.0 -64.0]
 foreach net {vbat lin vss lout tx} {
     spine {*}$spines($net)
     spine_to_bands {*}$spines($net) $bands($net)
 }
+spine 36.0 -64.2 58.0 -30.6
+spine_to_bands 36.0 -64.2 58.0 -30.6 $bands(tx)
+spine [expr {$sx - 0.2}] 31.0 106.0 37.0
 
 # teeth of M1 and M4
 for {set i 0} {$i < 16} {incr i} {
@@ -320,7 +344,9 @@ for {set i 0} {$i < 16} {incr i} {
 
 # rings up to their spines
 strip_up [expr {-$H - 1.8}] [expr {$H + 1.8}] 31.5
-strip_up [expr {-$H - 1.8}] [expr {$H + 1.8}] -23.8
+# the middle strip passes under the gate bus of M5
+strip_up [expr {-$H - 1.8}] [expr {$xg5 - 1.2}] -23.8
+strip_up [expr {$xg5 + 1.2}] [expr {$xr - 1.5}] -23.8
 # clear of the gate buses of M3 and M4
 strip_up [expr {-$H + 1.0}] [expr {$H - 1.0}] -44.45
 strip_up [expr {-$H + 1.0}] [expr {$H - 1.0}] -43.14
@@ -418,6 +444,34 @@ proc inverter {p n yr xin xout {yin ""}} {
 # output to the next input
 proc hop {xa xb yr} { rect m2 [expr {min($xa,$xb) - 0.2}] [expr {$yr - 0.2}] [expr {max($xa,$xb) + 0.2}] [expr {$yr + 0.2}] }
 
+# two-input NOR in two columns, input a on the left and on the supply side of
+# the PMOS stack, input b on the right. returns the inputs, the junction
+# of the stack and the output
+proc nor2 {pa pb na nb yr} {
+    global xc
+    set xj [expr {$xc($pa) + 1.14}]
+    set xz [expr {$xc($pa) + 2.34}]
+    foreach d [list $pa $na $nb] { to_rail $d $yr }
+    lassign [drains $pa [expr {$xj - 0.2}] [expr {$xj + 0.2}]] - jy1
+    lassign [band $pb 0 1 [expr {$xj - 0.2}]] - - - jy2
+    rect m2 [expr {$xj - 0.2}] $jy1 [expr {$xj + 0.2}] $jy2
+    drains $pb [expr {$xz - 0.2}] [expr {$xz + 0.2}]
+    drains $na [left_of $na] [right_of $nb]
+    drains $nb [left_of $na] [right_of $nb]
+    link $xz $yr
+    set xa [expr {$xc($pa) - 1.14}]
+    set xb [expr {$xc($pb) + 1.14}]
+    plate $yr [expr {$xa - 0.35}] [expr {$xa + 0.35}] $pa $na
+    plate $yr [expr {$xb - 0.35}] [expr {$xb + 0.35}] $pb $nb
+    return [list $xa $xb $xj [expr {($jy1 + $jy2) / 2.0}] $xz]
+}
+
+# output on to metal4
+proc up4 {x y} {
+    via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 set x0 -96.0
 set yr1 12.0
 set yr2 -16.0
@@ -427,6 +481,11 @@ set xg2 -50.0
 set xm1 -49.0
 set vss_strap {-47.8 -45.8}
 set vbat_strap {-45.0 -43.0}
+# g5 and gd rise on metal4 beside the channel and cross over the top of the cell
+set xg5v -52.5
+set xgdv -53.5
+set yg5 38.8
+set ygd 39.8
 
 # M1's driver, a NAND of p_on and s2 and four tapered inverters
 set r $yr1
@@ -516,7 +575,8 @@ foreach {p wp lp nfp n wn ln nfn dx} {
     pfet_at $p $wp $lp $nfp $xc($p) $r
     nfet_at $n $wn $ln $nfn $xc($p) $r
 }
-row_rails [expr {$x0 - 0.5}] [expr {$xc(M44) + 5.4}] $r
+# the row runs on to the left under the damping latch
+row_rails [expr {$x0 - 24.0}] [expr {$xc(M44) + 5.4}] $r
 
 set xin [expr {$xc(M30) - 1.14}]
 set xout [expr {$xc(M30) + 1.04}]
@@ -573,35 +633,134 @@ rect m2 [expr {$xg2 - 0.25}] [expr {$r - 0.2}] [expr {$xg2 + 0.25}] [expr {$r + 
 via2 [expr {$xg2 - 0.2}] [expr {$r + 0.3}] [expr {$xg2 + 0.2}] [expr {$r + 0.7}]
 rect m3 [expr {$xg2 - 0.2}] [expr {$r + 0.25}] [expr {$xg2 + 0.2}] [expr {$yr1 - 0.3}]
 
-# M3's driver
+# damping latch and its NOR, left of M2's driver. done sets dq and p_on
+# clears it, and gd holds M6 on while dq is set and p_on is low
+set r $yr2
+set xl [expr {$x0 - 22.0}]
+foreach {p wp n wn dx} {
+    M76 1 M78 1 0.0
+    M77 1 M79 1 3.6
+    M72 1 M74 1 7.4
+    M73 1 M75 1 11.0
+    M80 4 M82 2 14.8
+    M81 4 M83 2 18.4
+} {
+    set xc($p) [expr {$xl + $dx}]
+    pfet_at $p $wp 0.5 1 $xc($p) $r
+    nfet_at $n $wn 0.5 1 $xc($p) $r
+}
+lassign [nor2 M76 M77 M78 M79 $r] xa2 xb2 xj yj xq2
+set inner(dn2) [list m2 $xj $yj]
+lassign [nor2 M72 M73 M74 M75 $r] xa1 xb1 xj yj xq1
+set inner(dn1) [list m2 $xj $yj]
+lassign [nor2 M80 M81 M82 M83 $r] xa3 xb3 xj yj xq3
+set inner(dn3) [list m2 $xj $yj]
+set inner(dqb) [list m2 $xq2 $r]
+set inner(dq) [list m2 $xq1 $r]
+set inner(gd) [list m2 $xq3 $r]
+
+# done and p_on come in over the PMOS on metal3, p_on from its pin in M1's row
+set yd [expr {$r + 11.5}]
+set ypon [expr {$r + 12.5}]
+rect m3 [expr {$xl - 2.0}] [expr {$yd - 0.2}] [expr {$xa2 + 0.2}] [expr {$yd + 0.2}]
+rect m3 [expr {$xa2 - 0.2}] [expr {$r + 0.5}] [expr {$xa2 + 0.2}] [expr {$yd + 0.2}]
+set pins(done) [list m3 [expr {$xl - 2.0}] [expr {$yd - 0.2}] [expr {$xl - 1.4}] [expr {$yd + 0.2}]]
+via2 [expr {$x0 - 0.5}] [expr {$yr1 - 0.2}] [expr {$x0 - 0.1}] [expr {$yr1 + 0.2}]
+rect m3 [expr {$x0 - 0.5}] [expr {$ypon - 0.2}] [expr {$x0 - 0.1}] [expr {$yr1 + 0.2}]
+rect m3 [expr {$xa1 - 0.2}] [expr {$ypon - 0.2}] [expr {$x0 - 0.1}] [expr {$ypon + 0.2}]
+foreach x [list $xa1 $xa3] { rect m3 [expr {$x - 0.2}] [expr {$r + 0.5}] [expr {$x + 0.2}] [expr {$ypon + 0.2}] }
+foreach x [list $xa2 $xa1 $xa3] { gate_in3 $x [expr {$r + 0.5}] }
+
+# dq back to the first NOR in the gap, dqb to the other two under the NMOS
+via2 [expr {$xq1 - 0.2}] [expr {$r - 0.7}] [expr {$xq1 + 0.2}] [expr {$r - 0.3}]
+rect m3 [expr {$xb2 - 0.2}] [expr {$r - 0.7}] [expr {$xq1 + 0.2}] [expr {$r - 0.3}]
+via2 [expr {$xq2 - 0.2}] [expr {$r - 1.2}] [expr {$xq2 + 0.2}] [expr {$r - 0.8}]
+rect m3 [expr {$xq2 - 0.2}] [expr {$r - 4.2}] [expr {$xq2 + 0.2}] [expr {$r - 0.8}]
+rect m3 [expr {$xq2 - 0.2}] [expr {$r - 4.2}] [expr {$xb3 + 0.2}] [expr {$r - 3.8}]
+foreach x [list $xb1 $xb3] { rect m3 [expr {$x - 0.2}] [expr {$r - 4.2}] [expr {$x + 0.2}] [expr {$r - 0.5}] }
+foreach x [list $xb2 $xb1 $xb3] { gate_in3 $x [expr {$r - 0.5}] }
+
+# gd over the row on metal4, then up beside the channel
+up4 $xq3 [expr {$r + 1.0}]
+rect m4 [expr {$xq3 - 0.25}] [expr {$r + 0.7}] [expr {$xgdv + 0.3}] [expr {$r + 1.3}]
+rect m4 [expr {$xgdv - 0.3}] [expr {$r + 0.7}] [expr {$xgdv + 0.3}] [expr {$ygd + 0.3}]
+
+# M3's driver, a NAND of lo_off and zero_b and two tapered inverters, with
+# M5's own last stage beside them on b3
 set r $yr3
 foreach {p wp lp nfp n wn ln nfn dx} {
-    M50 4 0.5 1  M51 2 0.5 1  1.5
-    M52 10 0.5 2 M53 8 0.5 1  5.4
-    M54 10 0.5 12 M55 10 0.5 5 13.65
+    M50 4 0.5 1  M51 4 0.5 1  1.5
+    M56 4 0.5 1  M57 4 0.5 1  5.5
+    M52 10 0.5 2 M53 8 0.5 1  9.8
+    M58 10 0.5 3 M59 6 0.5 2  15.0
+    M54 10 0.5 12 M55 10 0.5 5 23.5
 } {
     set xc($p) [expr {$x0 + $dx}]
     pfet_at $p $wp $lp $nfp $xc($p) $r
     nfet_at $n $wn $ln $nfn $xc($p) $r
 }
 row_rails [expr {$x0 - 0.5}] [expr {$xc(M54) + 5.4}] $r
-set prev ""
-foreach {p n m out} {M50 M51 0.54 a3  M52 M53 0.935 b3  M54 M55 4.885 g3} {
-    set xin [expr {$xc($p) - $m - 0.6}]
-    set xout [expr {$xc($p) + $m + 0.5}]
-    inverter $p $n $r $xin $xout
-    if {$prev eq ""} {
-        rect m2 [expr {$x0 - 0.5}] [expr {$r - 0.2}] $xin [expr {$r + 0.2}]
-        set pins(lo_off) [list m2 [expr {$x0 - 0.5}] [expr {$r - 0.2}] [expr {$x0 + 0.1}] [expr {$r + 0.2}]]
-    } else {
-        hop $prev $xin $r
-    }
-    set prev $xout
-    set inner($out) [list m2 $xout $r]
-}
+
+set xin [expr {$xc(M50) - 1.14}]
+rect m2 [expr {$x0 - 0.5}] [expr {$r - 0.2}] $xin [expr {$r + 0.2}]
+set pins(lo_off) [list m2 [expr {$x0 - 0.5}] [expr {$r - 0.2}] [expr {$x0 + 0.1}] [expr {$r + 0.2}]]
+plate $r [expr {$xin - 0.35}] [expr {$xin + 0.35}] M50 M51
+gate_in $xin $r
+
+# NAND, M51 and M57 in series
+set xz [expr {$xc(M50) + 1.04}]
+set xj [expr {$xc(M50) + 2.0}]
+foreach d {M50 M56 M57} { to_rail $d $r }
+drains M50 [left_of M50] [right_of M56]
+drains M56 [left_of M50] [right_of M56]
+drains M51 [expr {$xz - 0.2}] [expr {$xz + 0.2}]
+lassign [band M51 0 -1 "" [expr {$xj + 0.2}]] - jy1
+lassign [drains M57 [expr {$xj - 0.2}] [expr {$xj + 0.2}]] - - - jy2
+rect m2 [expr {$xj - 0.2}] $jy1 [expr {$xj + 0.2}] $jy2
+link $xz $r
+set inner(a3) [list m2 $xz $r]
+set inner(n3) [list m2 $xj [expr {($jy1 + $jy2) / 2.0}]]
+set xin [expr {$xc(M56) + 1.14}]
+plate $r [expr {$xin - 0.35}] [expr {$xin + 0.35}] M56 M57
+gate_in3 $xin [expr {$r - 0.5}]
+rect m3 [expr {$x0 - 0.5}] [expr {$r - 0.7}] $xin [expr {$r - 0.3}]
+set pins(zero_b) [list m3 [expr {$x0 - 0.5}] [expr {$r - 0.7}] [expr {$x0 + 0.1}] [expr {$r - 0.3}]]
+
+# a3 on metal3 to the first inverter
+set xin [expr {$xc(M52) - 1.535}]
+set xb3 [expr {$xc(M52) + 1.435}]
+via2 [expr {$xz - 0.2}] [expr {$r + 0.3}] [expr {$xz + 0.2}] [expr {$r + 0.7}]
+rect m3 [expr {$xz - 0.2}] [expr {$r + 0.3}] [expr {$xin + 0.2}] [expr {$r + 0.7}]
+inverter M52 M53 $r $xin $xb3 [expr {$r + 0.5}]
+rect m2 [expr {$xb3 - 0.25}] [expr {$r - 0.2}] [expr {$xb3 + 0.25}] [expr {$r + 0.75}]
+set inner(b3) [list m2 $xb3 $r]
+
+# M5's stage on metal2 from b3, its output up to metal4 and on to the channel
+set xin [expr {$xc(M58) - 1.93}]
+set xout [expr {$xc(M58) + 1.83}]
+inverter M58 M59 $r $xin $xout
+hop $xb3 $xin $r
+set inner(g5) [list m2 $xout $r]
+up4 $xout [expr {$r - 1.0}]
+rect m4 [expr {$xout - 0.25}] [expr {$r - 1.3}] [expr {$xg5v + 0.3}] [expr {$r - 0.7}]
+rect m4 [expr {$xg5v - 0.3}] [expr {$r - 1.3}] [expr {$xg5v + 0.3}] [expr {$yg5 + 0.3}]
+
+# M3's stage from b3 on metal3, across M5's stage
+set xin [expr {$xc(M54) - 5.485}]
+set xout [expr {$xc(M54) + 5.385}]
+via2 [expr {$xb3 - 0.2}] [expr {$r + 0.3}] [expr {$xb3 + 0.2}] [expr {$r + 0.7}]
+rect m3 [expr {$xb3 - 0.2}] [expr {$r + 0.3}] [expr {$xin + 0.2}] [expr {$r + 0.7}]
+inverter M54 M55 $r $xin $xout [expr {$r + 0.5}]
+set inner(g3) [list m2 $xout $r]
 # M3's gate bus comes down to meet g3
-hop $prev [expr {-$H - 0.9}] $r
+hop $xout [expr {-$H - 0.9}] $r
 rect m2 [expr {-$H - 1.2}] [expr {$r - 0.2}] [expr {-$H - 0.6}] -35.69
+
+# g5 and gd over the top of the cell and down to their gate buses
+rect m4 [expr {$xg5v - 0.3}] [expr {$yg5 - 0.3}] [expr {$xg5 + 0.3}] [expr {$yg5 + 0.3}]
+rect m4 [expr {$xgdv - 0.3}] [expr {$ygd - 0.3}] [expr {$xgd + 0.3}] [expr {$ygd + 0.3}]
+up4 $xg5 $yg5
+up4 $xgd $ygd
 
 # straps in the channel
 foreach strap [list $vss_strap $vbat_strap] {
@@ -615,16 +774,16 @@ via3 [expr {[lindex $vss_strap 0] + 0.2}] -29.8 [expr {[lindex $vss_strap 1] - 0
 
 # floating domain
 
-# the NMOS of the floating latch and inverter sit in M4's island, their PMOS in
-# the boot well above, outside the deep n-well. each column crosses the rings on
-# metal2, its gate link on the left and its drain link on the right
+# the NMOS of the floating latch and inverter sit in M4's island, right of the
+# tx strap, and their PMOS in the boot well straight above. each column's gate
+# link (left) and drain link (right) cross the gap between them on metal2
 set yn -46.0
-set yp -37.6
+set yp 1.0
 foreach {p wp nfp n wn nfn dx} {
-    M70 10 6  M71 10 3  43.5
-    M68 8 1   M69 4 1   48.5
-    M60 2 1   M61 1 1   51.5
-    M62 2 1   M63 1 1   54.5
+    M70 10 6  M71 10 3  66.0
+    M68 8 1   M69 4 1   71.0
+    M60 2 1   M61 1 1   74.0
+    M62 2 1   M63 1 1   77.0
 } {
     set xc($p) $dx
     fet $p pfet $wp 0.5 $nfp $dx [expr {$yp + $wp / 2.0}]
@@ -644,115 +803,115 @@ foreach {p wp nfp n wn nfn dx} {
     rect m2 [expr {$dl($p) - 0.2}] [expr {$yn - 0.4}] [expr {$dl($p) + 0.2}] [expr {$yp + 0.3}]
     # sources to boot and lout
     lassign [band $p 0 1] x1 y1 x2 y2
-    rect m2 $x1 $y2 $x2 -26.25
+    rect m2 $x1 $y2 $x2 13.95
     lassign [band $n 0 -1] x1 y1 x2 y2
     rect m2 $x1 -57.2 $x2 $y1
     via1 [expr {$dx - 0.2}] -57.18 [expr {$dx + 0.2}] -56.92
 }
-# M71's drains on to M4's gate bus
+# M71's drains under the tx strap to M4's gate bus
 drains M71 [expr {$H + 0.6}] [expr {$dl(M70) + 0.2}]
 
-# tracks across the gap
-set tu -40.7
-set tl -41.6
-rect m3 [expr {$gl(M68) - 0.2}] [expr {$tu - 0.2}] 70.7 [expr {$tu + 0.2}]
+# tracks across the gap, then fa and fb rise past the PMOS to the cascodes
+set tu -30.0
+set tl -31.0
+set xfb 80.0
+set xfa 81.2
+rect m3 [expr {$gl(M68) - 0.2}] [expr {$tu - 0.2}] [expr {$xfb + 0.2}] [expr {$tu + 0.2}]
 foreach xv [list $gl(M68) $gl(M60) $dl(M62)] { via2 [expr {$xv - 0.2}] [expr {$tu - 0.2}] [expr {$xv + 0.2}] [expr {$tu + 0.2}] }
 rect m3 [expr {$gl(M70) - 0.2}] [expr {$tl - 0.2}] [expr {$dl(M68) + 0.2}] [expr {$tl + 0.2}]
-rect m3 [expr {$dl(M60) - 0.2}] [expr {$tl - 0.2}] 72.2 [expr {$tl + 0.2}]
+rect m3 [expr {$dl(M60) - 0.2}] [expr {$tl - 0.2}] [expr {$xfa + 0.2}] [expr {$tl + 0.2}]
 foreach xv [list $gl(M70) $dl(M68) $dl(M60) $gl(M62)] { via2 [expr {$xv - 0.2}] [expr {$tl - 0.2}] [expr {$xv + 0.2}] [expr {$tl + 0.2}] }
+rect m3 [expr {$xfb - 0.2}] [expr {$tu - 0.2}] [expr {$xfb + 0.2}] 17.0
+rect m3 [expr {$xfa - 0.2}] [expr {$tl - 0.2}] [expr {$xfa + 0.2}] 17.9
 set inner(fb) [list m3 $dl(M62) $tu]
 set inner(fc) [list m3 $dl(M68) $tl]
 set inner(fa) [list m3 $dl(M60) $tl]
 set inner(g4) [list m2 [expr {$H + 0.9}] -57.0]
-set inner(boot) {m2 45.0 -26.7}
 
-# boot well, its rail and the bootstrap diode
-rect nwell 40.0 -38.2 68.9 -26.0
-tie n 40.4 -26.95 55.6 -26.45
-rect m2 40.4 -27.15 55.6 -26.25
-strip_up 40.4 55.6 -26.7 2
+# boot region, away from the island and the power row: an n-well collector
+# ring to vbat, a p+ ring to vss with a strip under the cascodes, then the
+# boot well tapped all round with the bootstrap diode in its right end
+set bx1 54.0
+set by1 -4.5
+set bx2 106.0
+set by2 37.0
+frame nwell $bx1 $by1 $bx2 $by2 1.2
+ring_on n [expr {$bx1 + 0.6}] [expr {$by1 + 0.6}] [expr {$bx2 - 0.6}] [expr {$by2 - 0.6}]
+strip_up [expr {$bx1 + 1.0}] [expr {$bx2 - 1.0}] [expr {$by2 - 0.6}]
+ring p [expr {$bx1 + 2.0}] [expr {$by1 + 2.0}] [expr {$bx2 - 2.0}] [expr {$by2 - 2.0}]
+tie p [expr {$bx1 + 2.25}] 17.0 [expr {$bx2 - 2.25}] 17.5 0.45
+# two links down to the power row's p+ ring
+foreach x {57.0 58.4} {
+    via1 $x -11.33 [expr {$x + 0.6}] -11.07
+    via1 $x [expr {$by1 + 2.12}] [expr {$x + 0.6}] [expr {$by1 + 2.38}]
+    rect m2 $x -11.36 [expr {$x + 0.6}] [expr {$by1 + 2.41}]
+}
+
+rect nwell 61.1 -1.0 98.9 15.0
+ring n 61.5 -0.6 98.5 14.6
+rect m2 61.5 13.9 102.5 14.8
+strip_up 61.9 98.1 14.35 2
+set inner(boot) {m2 62.0 14.35}
 at 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__diode_pd2nw_11v0 D1 w 10 l 10 guard 0
-centre D1 62.5 -32.0
-stack 62.5 -32.0 1.2 1 2
-rect m2 62.1 -32.6 62.9 -22.6
-
-# vbat down beside the power column
-rect m3 40.0 -24.0 41.4 37.0
-rect m4 40.0 -24.0 41.4 37.0
-rect via3 40.2 -23.8 41.2 36.8
-rect m4 [expr {$sx}] 26.0 41.4 37.0
-rect m3 [expr {$sx}] 26.0 40.0 37.0
-rect m2 40.0 -24.0 66.0 -22.6
-via2 40.2 -23.8 41.2 -22.8
-
-# p+ ring to vss
-ring p 38.5 -40.6 84.0 -3.0
-tie p 38.75 -25.5 83.75 -25.0 0.45
+centre D1 91.5 7.0
+# anode up to the vbat strap on metal4, over the cascode tracks
+stack 91.5 7.0 1.2 1 4
+rect m4 91.1 7.0 91.9 37.0
 
 # cascode wells, each an isolated p-well at its device's source on a deep
-# n-well at vbat
-foreach {d xw} {M64 49.0 M66 62.0} {
-    fet $d nfet 4 0.5 1 $xw -12.0
-    ring p [expr {$xw - 2.0}] -15.7 [expr {$xw + 2.0}] -8.3
-    rect dnwell [expr {$xw - 3.3}] -17.0 [expr {$xw + 3.3}] -7.0
-    frame nwell [expr {$xw - 3.85}] -17.55 [expr {$xw + 3.85}] -6.45 1.58
-    ring_on n [expr {$xw - 3.06}] -16.76 [expr {$xw + 3.06}] -7.24
-    # gate to vbat, sources to the p-well ties
+# n-well at boot, which stays above cs1 and cs2
+set yc 25.0
+foreach {d xw net y} {M66 67.0 fb 16.8  M64 80.8 fa 17.7} {
+    fet $d nfet 4 0.5 1 $xw $yc
+    ring p [expr {$xw - 2.0}] [expr {$yc - 3.7}] [expr {$xw + 2.0}] [expr {$yc + 3.7}]
+    rect dnwell [expr {$xw - 3.3}] [expr {$yc - 5.0}] [expr {$xw + 3.3}] [expr {$yc + 5.0}]
+    frame nwell [expr {$xw - 3.85}] [expr {$yc - 5.55}] [expr {$xw + 3.85}] [expr {$yc + 5.55}] 1.58
+    ring_on n [expr {$xw - 3.06}] [expr {$yc - 4.76}] [expr {$xw + 3.06}] [expr {$yc + 4.76}]
+    # gate up to the vbat strap, sources to the p-well ties
     gatebar $d 1 0.3
-    via1 [expr {$xw - 0.2}] -9.78 [expr {$xw + 0.2}] -9.42
-    rect m2 [expr {$xw - 0.2}] -9.8 [expr {$xw + 0.2}] -7.1
-    via1 [expr {$xw - 0.2}] -7.37 [expr {$xw + 0.2}] -7.11
+    via1 [expr {$xw - 0.2}] [expr {$yc + 2.22}] [expr {$xw + 0.2}] [expr {$yc + 2.58}]
+    rect m2 [expr {$xw - 0.2}] [expr {$yc + 2.2}] [expr {$xw + 0.2}] 31.65
+    via2 [expr {$xw - 0.2}] 31.2 [expr {$xw + 0.2}] 31.6
     lassign [band $d 0 1 [expr {$xw - 1.95}] [expr {$xw + 1.95}]] - y1 - y2
     via1 [expr {$xw - 1.95}] [expr {$y1 + 0.03}] [expr {$xw - 1.55}] [expr {$y2 - 0.03}]
     via1 [expr {$xw + 1.55}] [expr {$y1 + 0.03}] [expr {$xw + 1.95}] [expr {$y2 - 0.03}]
+    # drain down to its track
     lassign [band $d 1 -1] - y1
-    rect m2 [expr {$xw + 0.2}] -21.0 [expr {$xw + 0.6}] $y1
-    # n-tap ring down to the vbat rail
-    via1 [expr {$xw - 3.26}] -16.89 [expr {$xw - 2.86}] -16.63
-    rect m2 [expr {$xw - 3.26}] -22.6 [expr {$xw - 2.86}] -16.6
+    rect m2 [expr {$xw + 0.2}] [expr {$y - 0.2}] [expr {$xw + 0.6}] $y1
+    via2 [expr {$xw + 0.2}] [expr {$y - 0.2}] [expr {$xw + 0.6}] [expr {$y + 0.2}]
+    # n-tap ring down to the boot rail, clear of the wide source strap of M70
+    via1 [expr {$xw + 2.86}] [expr {$yc - 4.89}] [expr {$xw + 3.26}] [expr {$yc - 4.63}]
+    rect m2 [expr {$xw + 2.86}] 14.6 [expr {$xw + 3.26}] [expr {$yc - 4.6}]
 }
-# fa and fb rise beside the bootstrap diode
-rect m3 71.8 [expr {$tl - 0.2}] 72.2 -19.3
-rect m3 49.2 -19.7 72.2 -19.3
-via2 49.2 -19.7 49.6 -19.3
-rect m2 49.2 -21.0 49.6 -19.2
-rect m3 70.3 [expr {$tu - 0.2}] 70.7 -20.3
-rect m3 62.2 -20.7 70.7 -20.3
-via2 62.2 -20.7 62.6 -20.3
-rect m2 62.2 -21.0 62.6 -20.2
+rect m3 67.2 16.6 [expr {$xfb + 0.2}] 17.0
 
-# set and clear pull-downs in the substrate
-fet M65 nfet 4 0.5 1 75.0 -12.0
-fet M67 nfet 4 0.5 1 79.0 -12.0
-# cs1 and cs2 on metal3
-foreach {xw y d parity side} {49.0 -11.0 M65 1 1  62.0 -13.0 M67 1 -1} {
+# set and clear pull-downs in the substrate, cs1 and cs2 on metal3
+fet M65 nfet 4 0.5 1 92.0 $yc
+fet M67 nfet 4 0.5 1 96.0 $yc
+foreach {xw y d} {80.8 26.4 M65  67.0 25.6 M67} {
     via1 [expr {$xw + 1.55}] [expr {$y - 0.2}] [expr {$xw + 1.95}] [expr {$y + 0.2}]
     via2 [expr {$xw + 1.55}] [expr {$y - 0.2}] [expr {$xw + 1.95}] [expr {$y + 0.2}]
     set xd [stripe_x $d 1]
     rect m3 [expr {$xw + 1.55}] [expr {$y - 0.2}] [expr {$xd + 0.2}] [expr {$y + 0.2}]
-    band $d $parity $side
+    band $d 1 1
     via2 [expr {$xd - 0.2}] [expr {$y - 0.2}] [expr {$xd + 0.2}] [expr {$y + 0.2}]
     set inner([expr {$d eq "M65" ? "cs1" : "cs2"}]) [list m3 [expr {$xd - 1.0}] $y]
+    # source down to the p+ strip
+    lassign [band $d 0 -1] x1 y1
+    rect m2 $x1 17.05 [expr {$x1 + 0.4}] $y1
+    via1 $x1 17.12 [expr {$x1 + 0.4}] 17.38
 }
-# sources to vss, gates to the pins
-lassign [band M65 0 -1] x1 y1 x2 y2
-rect m2 $x1 -16.7 $x2 $y2
-rect m2 $x1 -16.7 83.95 -16.3
-via1 83.55 -16.7 83.95 -16.3
-lassign [band M67 0 1] x1 y1 x2 y2
-rect m2 $x1 $y1 83.95 $y2
-via1 83.55 $y1 83.95 $y2
-gatebar M65 1 0.3
-via1 74.8 -9.78 75.2 -9.42
-rect m2 74.8 -9.2 86.5 -8.8
-rect m2 74.8 -9.8 75.2 -8.8
-gatebar M67 -1 0.3
-via1 78.8 -14.58 79.2 -14.22
-rect m2 78.8 -15.2 86.5 -14.8
-rect m2 78.8 -15.2 79.2 -14.2
-set pins(set) {m2 85.9 -9.2 86.5 -8.8}
-set pins(clr) {m2 85.9 -15.2 86.5 -14.8}
+# gates to the pins
+foreach {d y} {M65 29.8 M67 28.6} {
+    set xw $dev($d,x)
+    gatebar $d 1 0.3
+    via1 [expr {$xw - 0.2}] [expr {$yc + 2.22}] [expr {$xw + 0.2}] [expr {$yc + 2.58}]
+    rect m2 [expr {$xw - 0.2}] [expr {$yc + 2.2}] [expr {$xw + 0.2}] [expr {$y + 0.2}]
+    rect m2 [expr {$xw - 0.2}] [expr {$y - 0.2}] [expr {$bx2 + 0.5}] [expr {$y + 0.2}]
+}
+set pins(set) [list m2 [expr {$bx2 - 0.1}] 29.6 [expr {$bx2 + 0.5}] 30.0]
+set pins(clr) [list m2 [expr {$bx2 - 0.1}] 28.4 [expr {$bx2 + 0.5}] 28.8]
 
 # bootstrap capacitor
 
@@ -773,23 +932,22 @@ foreach yc {-94.5 -126.5} {
     }
 }
 rect m3 -83.43 -142.2 83.43 -78.9
-rect m4 -75.0 -78.8 75.0 -77.3
+rect m4 -75.0 -78.8 102.5 -77.3
 
 # lout down the channel to the bottom plates
 rect m3 -42.4 -49.9 [expr {-$sx}] -44.0
 rect m3 -42.4 -80.0 -40.0 -44.0
 
 # boot down the right side
-via2 55.1 -26.9 55.5 -26.5
-via3 55.0 -27.0 55.6 -26.4
-rect m4 55.0 -27.2 64.0 -26.2
-rect m4 62.0 -78.8 64.0 -26.2
+via2 99.8 13.95 102.2 14.75
+via3 99.8 13.95 102.2 14.75
+rect m4 99.5 -78.8 102.5 14.8
 
 # ports
 
 # in the schematic's order, the supply pins are their whole spines
 foreach net {lin lout tx vbat vss} { set pins($net) [concat m4 $spines($net)] }
-foreach net {p_on n_on lo_off set clr lin lout tx vbat vss m1_gate} {
+foreach net {p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done} {
     lassign $pins($net) layer x1 y1 x2 y2
     at $x1 $y1 $x2 $y2
     label $net c $layer
