@@ -25,6 +25,10 @@ cm1g m1_gate 0 50f
 
 xcore p_on n_on lo_off set clr lin lout tx vbat_core 0 m1_gate vbat_core 0 switch_core
 
+* with p_on and done both low the damping latch has no preferred state, and the operating point
+* balances it at mid-rail, drawing about 170 uA. It starts set, as the strobe of the last pulse leaves it
+.ic v(xcore.dq)=3 v(xcore.dqb)=0
+
 .control
 set num_threads=1
 save vbat_core i(vibat) lout tx lin m1_gate
