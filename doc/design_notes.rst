@@ -77,6 +77,8 @@ Extracted transistors with forty times the leakage
 Design rules met while drawing
    Wide source and drain bands of metal2 0.24 um apart broke the wide-metal spacing rule, and are split at ±0.21 um on fingers of 6 um or more. Local-interconnect tap strips between rows ended 0.165 um short of the rings, and now run into them. A metal3 track of the floating block sat 0.335 um from the ``lout`` spine, and the floating columns moved 0.5 um right. Magic's generators place a cell by its bounding-box corner, so the script moves every cell to its centre.
 
+   In the redraw with M5 and M6, the metal2 pad of the via2 that takes ``b3`` up to metal3 left a notch of 0.05 um against the hop to M5's stage (m2.2), and is now filled. A 0.4 um link from a cascode's n-tap ring landed on the boot rail where M70's 5 um source strap joins it, inside the halo of that wide metal2 (met2.3a), and now leaves from the other side of the ring.
+
 Strap resistance of the switch core
    The extraction holds capacitance only, so the straps of the five power nets were sized by hand to at most 0.1 ohm each, from the kit's sheet resistances: 0.125 ohm/sq for metal1 and metal2, 0.047 ohm/sq for metal3 and metal4 (0.0235 ohm/sq stacked), 4.5 ohm a via1 cut and 3.41 ohm a via2 cut. Each net has a horizontal metal3 and metal4 spine between the blocks, and the figures run from that spine to the via1 cuts on the finger stripes.
 
@@ -101,8 +103,41 @@ Strap resistance of the switch core
       * - ``tx``
         - M4 as on ``lout``
         - 13 mohm
+      * - ``tx`` to M5
+        - strap 22 um wide up from the spine (1.4 squares, 33 mohm), via2 of 390 cuts (8.7 mohm), band (1 mohm), via1 of 14 cuts on each of 10 stripes (32 mohm)
+        - 75 mohm
+      * - ``vss`` to M5
+        - straight down from the spine, via2 of 429 cuts (8.0 mohm), band (1 mohm), via1 on 11 stripes (29 mohm)
+        - 38 mohm
 
    The generator's own 0.23 um finger metal adds 5 to 17 mohm at the far end of a finger, and a spine fed only at its middle by the level above adds up to 42 mohm (``vbat``, 3.6 squares a side). The worst sum is about 62 mohm, and 73 mohm with resistors at their high corner.
+
+   M5 sits under the right ends of the ``tx`` and ``vss`` spines, so a spine fed only at its middle adds about 90 mohm to each of its paths (49 um of a 12 um spine), and its finger metal about 25 mohm a side. That is under 2 % of its 10 ohm. M6 is reached through 28 via2 and 10 via1 cuts on ``lin`` (0.57 ohm) and 28 via2 and 20 via1 cuts on ``vss`` (0.35 ohm), under 0.6 % of its 155 ohm.
+
+Bootstrap diode beside the island
+   The bootstrap diode's p+ anode at the battery sat in the boot n-well about 5 um from the island's ring. Whenever ``lout`` or ``lin`` dipped below ground, the junctions of the island's deep n-well and of M2 and M3 injected electrons that the boot well could collect, which formed a p-n-p-n path from the battery to ``lout``. The boot well, with the floating PMOS and the diode, now sits at the top right of the core, with an n+ tap ring at ``boot`` all round it, a p+ ring to vss and an n-well collector ring to vbat. The floating PMOS reach their NMOS in the island through 47 um links on metal2. The distances below are taken from the drawn layout.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Between
+        - Distance
+      * - diode anode and the island's deep n-well
+        - 45.2 um (5.9 um before)
+      * - boot well and the island's outer p+ ring
+        - 39.1 um
+      * - boot well and the diffusion of M5, M2 and M3
+        - 24.5, 31.5 and 38.0 um
+      * - boot well and M6, which also holds ``lin``
+        - 22.3 um
+
+   Between the boot well and the rest lie its own p+ ring (0.5 um tap, at least 1.0 um from the well) and collector ring (1.2 um n-well at vbat), then the power row's collector ring (1.2 um) and p+ ring (0.5 um) towards M2, M3, M5 and M6, or the island's outer p+ ring (0.5 um) towards the island.
+
+Cascode wells above the battery
+   In the stress run ``cs2`` reached 4.75 V at ff_hot, 0.79 V above its deep n-well at vbat, a forward-biased junction that no netlist holds. The deep n-wells of M64 and M66 and their n-well rings are now tied to ``boot``, which rests near vbat - 0.6 V and rises with ``lout``, so it stays above ``cs1`` and ``cs2``. Its highest value, about 12.7 V, is within the 16 V that the wells stand against the substrate.
+
+Damping latch balanced in the idle run
+   The first idle run of the redrawn core read 173 uA from the battery. With ``p_on`` and ``done`` both low, the two NORs of the damping latch are equal, and the operating point balanced them with ``dq`` and ``dqb`` at 1.34 V, a state that a noiseless transient keeps. The idle bench now starts the latch set with ``.ic``, as the strobe of the last pulse leaves it, and reads 0.357 nA at tt. A whole-pulser bench that starts from an operating point with both inputs low meets the same state.
 
 Runs stopped by the KLU solver at the ready edge
    The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760.25 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order. The post step now writes them sorted by their nodes, so that every build simulates the same netlist. The next CI run (on a2872d0) then stopped one mismatch sample of the fire bench at tt at the same instant. That deck ran through with ``ready`` unloaded, with the bridges' edges at 200 ps, with ``rshunt=1e12`` or with ngspice's own sparse solver in place of KLU, so the solver, and not the circuit, fails there on some element orders and device draws. The pulser's configuration now uses the sparse solver, which took about 10 % longer on that fire run (177 s, against 162 s with KLU on the same deck with 200 ps bridge edges, the two side by side).
