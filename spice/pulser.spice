@@ -61,7 +61,7 @@ xref ref_en hold vref vbat vss reference
 xcmp cmp_clk lin vref cmp vdd vbat vss done comparator
 
 * power stage
-xsw p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done switch_core
+xsw p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done window_b switch_core
 
 * estimated wire loads between the blocks
 * the drawn core's extraction holds its own straps on lin, lout and tx

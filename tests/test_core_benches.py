@@ -13,19 +13,15 @@ NGSPICE = shutil.which("ngspice") or "ngspice"
 
 
 def stand_in(ron):
-    """Ideal switches with the given on-resistances, each closed by the input that turns its device on.
-    M6 closes on a latch that done sets and p_on clears."""
+    """Ideal switches with the given on-resistances, each closed by the input that turns its device on."""
     return f"""
-.subckt switch_core p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done
+.subckt switch_core p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done window_b
 s1 vbat lin p_on vss m1sw
 s2 lin vss n_on vss m2sw
 s3 lout vss vbat lo_off m3sw
 s4 lout tx vbat clr m4sw
 s5 tx vss vbat lo_off m5sw
-sset vbat dq done vss latchsw
-sclr dq vss p_on vss latchsw
-cq dq vss 1p
-s6 lin vss dq vss m6sw
+s6 lin vss done vss m6sw
 rm1g m1_gate vss 1meg
 .model m1sw sw vt=1.8 vh=0.1 ron={ron[0]} roff=1e9
 .model m2sw sw vt=1.8 vh=0.1 ron={ron[1]} roff=1e9
@@ -33,7 +29,6 @@ rm1g m1_gate vss 1meg
 .model m4sw sw vt=1.8 vh=0.1 ron={ron[3]} roff=1e9
 .model m5sw sw vt=1.8 vh=0.1 ron={ron[4]} roff=1e9
 .model m6sw sw vt=1.8 vh=0.1 ron={ron[5]} roff=1e9
-.model latchsw sw vt=1.8 vh=0.1 ron=1k roff=1e12
 .ends
 """
 
@@ -66,7 +61,7 @@ def test_without_the_core_no_figure(tmp_path):
 
 def test_idle_current_from_the_battery(tmp_path):
     cells = """
-.subckt switch_core p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done
+.subckt switch_core p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done window_b
 rleak vbat vss 7.2g
 rlout lout vss 1
 rm1g m1_gate vss 1meg

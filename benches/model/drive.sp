@@ -55,7 +55,7 @@ xcmp cmp_clk lin vref cmp vdd_dut vbat_dut 0 done comparator
 xbcmp cmp 0 0 vdd_dut vdd_dut cmp_b sky130_fd_sc_hd__buf_2
 xzs keep lout zero_b cross vdd_dut vbat_dut 0 zero_sense
 xbzero cross 0 0 vdd_dut vdd_dut cross_b sky130_fd_sc_hd__buf_2
-xsw p_on n_on lo_off set clr lin lout tx vbat_dut 0 m1_gate zero_b done switch_core
+xsw p_on n_on lo_off set clr lin lout tx vbat_dut 0 m1_gate zero_b done window_b switch_core
 
 * wire loads of the upper level
 cw_p_on p_on 0 40f

@@ -21,12 +21,10 @@ rclr clr_src clr 500
 rset set_src set 500
 rlo_off lo_off_src lo_off 500
 
-* damping of lin: the comparator's decision sets the latch at 870 ns, with M3 off. The latch is
-* started cleared, because ngspice's operating point could leave it halfway and load lin in the
-* ac run
-vdone done_src 0 pwl(0 0 870n 0 872n {vbat} 880n {vbat} 882n 0)
+* damping of lin: the strobe window is held open (window_b low), so M6 waits for the comparator's
+* decision at 870 ns
+vdone done_src 0 pwl(0 0 870n 0 872n {vbat})
 rdone done_src done 500
-.nodeset v(xcore.dq)=0 v(xcore.dqb)={vbat}
 
 * lin through 240 ohm: 0.9 vbat for the capacitance at t = 0, then ground for M1, the battery
 * for M2, and 3.6 V beyond either rail with both off for the body diodes
@@ -48,7 +46,7 @@ ctx tx 0 1p
 xcmp 0 lin vref cmp vdd_pin vbat_pin 0 done_cmp comparator
 vref vref 0 {0.9*vbat}
 
-xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin done switch_core
+xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin done 0 switch_core
 cm1g m1_gate 0 30f
 
 .control

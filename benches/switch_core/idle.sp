@@ -23,11 +23,7 @@ clout lout 0 1p
 ctx tx 0 120p
 cm1g m1_gate 0 50f
 
-xcore p_on n_on lo_off set clr lin lout tx vbat_core 0 m1_gate vbat_core 0 switch_core
-
-* with p_on and done both low the damping latch has no preferred state, and the operating point
-* balances it at mid-rail, drawing about 170 uA. It starts set, as the strobe of the last pulse leaves it
-.ic v(xcore.dq)=3 v(xcore.dqb)=0
+xcore p_on n_on lo_off set clr lin lout tx vbat_core 0 m1_gate vbat_core 0 vbat_core switch_core
 
 .control
 set num_threads=1

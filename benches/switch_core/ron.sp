@@ -7,10 +7,10 @@ lbat bat_r vbat_pin 2n
 cbat vbat_pin 0 1u
 
 * inputs at battery level with 2 ns edges through 500 ohm, as a level shifter drives them.
-* lo_off is low at first, so M3 and M5 are on. p_on turns M1 on at 420 ns and clears the damping
-* latch, and n_on turns M2 on at 660 ns. clr lets go of M4 at 900 ns, set turns it on at 920 ns and
-* lo_off turns M3 and M5 off at 960 ns, all while lout is still held down. done sets the latch at
-* 1000 ns, which turns M6 on
+* lo_off is low at first, so M3 and M5 are on. p_on turns M1 on at 420 ns, and n_on turns M2 on at
+* 660 ns. clr lets go of M4 at 900 ns, set turns it on at 920 ns and lo_off turns M3 and M5 off at
+* 960 ns, all while lout is still held down. The strobe window stays open (window_b low), so M6
+* waits for done, which rises at 1000 ns
 vp_on p_on_src 0 pwl(0 0 420n 0 422n {vbat} 600n {vbat} 602n 0)
 vn_on n_on_src 0 pwl(0 0 660n 0 662n {vbat} 840n {vbat} 842n 0)
 vclr clr_src 0 pwl(0 {vbat} 900n {vbat} 902n 0)
@@ -21,7 +21,7 @@ rn_on n_on_src n_on 500
 rclr clr_src clr 500
 rset set_src set 500
 rlo_off lo_off_src lo_off 500
-vdone done_src 0 pwl(0 0 1000n 0 1002n {vbat} 1020n {vbat} 1022n 0)
+vdone done_src 0 pwl(0 0 1000n 0 1002n {vbat})
 rdone done_src done 500
 
 * loads of about 15 mA: lin to 0 V for M1 and to the battery for M2 through 240 ohm, lout fed
@@ -40,7 +40,7 @@ clout lout 0 1p
 ctx tx 0 1p
 cm1g m1_gate 0 50f
 
-xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin done switch_core
+xcore p_on n_on lo_off set clr lin lout tx vbat_pin 0 m1_gate vbat_pin done 0 switch_core
 
 .control
 set num_threads=1

@@ -346,56 +346,15 @@ C {lab_pin.sym} 1420 2000 0 0 {name=l318 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1460 2030 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 2000 0 1 {name=l320 sig_type=std_logic lab=vss}
 T {m5 10 ohm, holds tx at ground between pulses} 1500 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=M72 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l321 sig_type=std_logic lab=vbat}
-C {lab_pin.sym} -20 2200 0 0 {name=l322 sig_type=std_logic lab=p_on}
-C {lab_pin.sym} 20 2230 0 1 {name=l323 sig_type=std_logic lab=dn1}
-C {lab_pin.sym} 20 2200 0 1 {name=l324 sig_type=std_logic lab=vbat}
-T {damping latch, set by the decision, cleared by the charge} 60 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 2200 0 0 {name=M73 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 2170 0 1 {name=l325 sig_type=std_logic lab=dn1}
-C {lab_pin.sym} 340 2200 0 0 {name=l326 sig_type=std_logic lab=dqb}
-C {lab_pin.sym} 380 2230 0 1 {name=l327 sig_type=std_logic lab=dq}
-C {lab_pin.sym} 380 2200 0 1 {name=l328 sig_type=std_logic lab=vbat}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 2200 0 0 {name=M74 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 740 2170 0 1 {name=l329 sig_type=std_logic lab=dq}
-C {lab_pin.sym} 700 2200 0 0 {name=l330 sig_type=std_logic lab=p_on}
-C {lab_pin.sym} 740 2230 0 1 {name=l331 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 2200 0 1 {name=l332 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 2200 0 0 {name=M75 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1100 2170 0 1 {name=l333 sig_type=std_logic lab=dq}
-C {lab_pin.sym} 1060 2200 0 0 {name=l334 sig_type=std_logic lab=dqb}
-C {lab_pin.sym} 1100 2230 0 1 {name=l335 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 2200 0 1 {name=l336 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 2200 0 0 {name=M76 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1460 2170 0 1 {name=l337 sig_type=std_logic lab=vbat}
-C {lab_pin.sym} 1420 2200 0 0 {name=l338 sig_type=std_logic lab=done}
-C {lab_pin.sym} 1460 2230 0 1 {name=l339 sig_type=std_logic lab=dn2}
-C {lab_pin.sym} 1460 2200 0 1 {name=l340 sig_type=std_logic lab=vbat}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2200 0 0 {name=M77 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 2170 0 1 {name=l341 sig_type=std_logic lab=dn2}
-C {lab_pin.sym} 1780 2200 0 0 {name=l342 sig_type=std_logic lab=dq}
-C {lab_pin.sym} 1820 2230 0 1 {name=l343 sig_type=std_logic lab=dqb}
-C {lab_pin.sym} 1820 2200 0 1 {name=l344 sig_type=std_logic lab=vbat}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=M78 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l345 sig_type=std_logic lab=dqb}
-C {lab_pin.sym} -20 2400 0 0 {name=l346 sig_type=std_logic lab=done}
-C {lab_pin.sym} 20 2430 0 1 {name=l347 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2400 0 1 {name=l348 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 2400 0 0 {name=M79 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 380 2370 0 1 {name=l349 sig_type=std_logic lab=dqb}
-C {lab_pin.sym} 340 2400 0 0 {name=l350 sig_type=std_logic lab=dq}
-C {lab_pin.sym} 380 2430 0 1 {name=l351 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 2400 0 1 {name=l352 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 2400 0 0 {name=M80 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 1 {name=l353 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 700 2400 0 0 {name=l354 sig_type=std_logic lab=p_on}
 C {lab_pin.sym} 740 2430 0 1 {name=l355 sig_type=std_logic lab=dn3}
 C {lab_pin.sym} 740 2400 0 1 {name=l356 sig_type=std_logic lab=vbat}
-T {off with the charge request, ahead of m1} 780 2440 0 0 0.2 0.2 {}
+T {nor with the charge request, m6 off ahead of m1} 780 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 2400 0 0 {name=M81 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 2370 0 1 {name=l357 sig_type=std_logic lab=dn3}
-C {lab_pin.sym} 1060 2400 0 0 {name=l358 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 1060 2400 0 0 {name=l358 sig_type=std_logic lab=dy}
 C {lab_pin.sym} 1100 2430 0 1 {name=l359 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 1100 2400 0 1 {name=l360 sig_type=std_logic lab=vbat}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 2400 0 0 {name=M82 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -405,7 +364,7 @@ C {lab_pin.sym} 1460 2430 0 1 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 2400 0 1 {name=l364 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2400 0 0 {name=M83 L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 2370 0 1 {name=l365 sig_type=std_logic lab=gd}
-C {lab_pin.sym} 1780 2400 0 0 {name=l366 sig_type=std_logic lab=dqb}
+C {lab_pin.sym} 1780 2400 0 0 {name=l366 sig_type=std_logic lab=dy}
 C {lab_pin.sym} 1820 2430 0 1 {name=l367 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2400 0 1 {name=l368 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2600 0 0 {name=M6 L=0.5 W=14 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -414,3 +373,35 @@ C {lab_pin.sym} -20 2600 0 0 {name=l370 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 20 2630 0 1 {name=l371 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2600 0 1 {name=l372 sig_type=std_logic lab=vss}
 T {lin damping 155 ohm, L/R 140 ns with the inductor} 60 2640 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -10 0 0 {name=p113 lab=window_b}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=M72 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l401 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} -20 2200 0 0 {name=l402 sig_type=std_logic lab=done}
+C {lab_pin.sym} 20 2230 0 1 {name=l403 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 20 2200 0 1 {name=l404 sig_type=std_logic lab=vbat}
+T {aoi: damping asked once the comparator has decided, or once neither the window nor m4's keep is up} 60 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 2200 0 0 {name=M73 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 2170 0 1 {name=l405 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 340 2200 0 0 {name=l406 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 380 2230 0 1 {name=l407 sig_type=std_logic lab=dy}
+C {lab_pin.sym} 380 2200 0 1 {name=l408 sig_type=std_logic lab=vbat}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 2200 0 0 {name=M74 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 740 2170 0 1 {name=l409 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 700 2200 0 0 {name=l410 sig_type=std_logic lab=window_b}
+C {lab_pin.sym} 740 2230 0 1 {name=l411 sig_type=std_logic lab=dy}
+C {lab_pin.sym} 740 2200 0 1 {name=l412 sig_type=std_logic lab=vbat}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 2200 0 0 {name=M75 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 2170 0 1 {name=l413 sig_type=std_logic lab=dy}
+C {lab_pin.sym} 1060 2200 0 0 {name=l414 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1100 2230 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 2200 0 1 {name=l416 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1440 2200 0 0 {name=M76 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1460 2170 0 1 {name=l417 sig_type=std_logic lab=dy}
+C {lab_pin.sym} 1420 2200 0 0 {name=l418 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 1460 2230 0 1 {name=l419 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1460 2200 0 1 {name=l420 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2200 0 0 {name=M77 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 2170 0 1 {name=l421 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1780 2200 0 0 {name=l422 sig_type=std_logic lab=window_b}
+C {lab_pin.sym} 1820 2230 0 1 {name=l423 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2200 0 1 {name=l424 sig_type=std_logic lab=vss}
