@@ -10,6 +10,7 @@ module sequencer #(
     input  logic       fire,            // asynchronous strobe, rising edge
     input  logic [2:0] code,            // static amplitude code
     input  logic       cmp,             // 1 = lin above reference (recycle too short)
+    input  logic       zero,            // asynchronous, lout has crossed zero in the transfer
     output logic       m1,
     output logic       m1_rec,
     output logic       dsel,
@@ -22,7 +23,8 @@ module sequencer #(
     output logic       ref_hold,
     output logic       ready,
     output logic       calibrated,
-    output logic [3:0] trim
+    output logic [3:0] trim,
+    output logic [4:0] period           // last transfer in half clocks, 0 at the limit
 );
 
     // reset release
@@ -71,46 +73,72 @@ module sequencer #(
         else                     kin = code_q2;
     end
 
+    // zero crossing
+    // zero is sampled on the falling edge, so the flop has half a clock to settle before the
+    // rising-edge logic uses it. Both samples count only while M2 is on.
+    logic transfer;         // transfer in progress (M2 on)
+    logic zero_fall, zero_rise;
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) zero_fall <= 1'b0;
+        else         zero_fall <= zero & transfer;
+
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) zero_rise <= 1'b0;
+        else         zero_rise <= zero & transfer;
+
     // state
     logic       act;        // enabled (ref_en)
     logic [4:0] wcnt;       // warm-up count after the synchronised enable
     logic       rdy;        // ready
     logic       dpend;      // enable went low during a pulse
     logic       busy;       // a pulse is in progress
-    logic [4:0] cnt;        // clock number within the pulse
+    logic [4:0] cnt;        // clock number within the pulse, from 0 again at E
+    logic       after;      // clock E or later
     logic [2:0] kq;         // code of the pulse in progress
+    logic [2:0] recycle;    // whole clocks of recycle in this pulse
+    logic [4:0] half;       // half clocks of the last transfer
     logic [3:0] trim_q;     // trim in force
     logic [2:0] step;       // search step: 0..3 = testing bit 3-step, 4 = done
     logic [2:0] kcal;       // code the search runs for
 
-    logic       act_n, rdy_n, dpend_n, busy_n;
-    logic [4:0] wcnt_n, cnt_n;
-    logic [2:0] kq_n, step_n, kcal_n;
+    logic       act_n, rdy_n, dpend_n, busy_n, transfer_n, after_n;
+    logic [4:0] wcnt_n, cnt_n, half_n;
+    logic [2:0] kq_n, recycle_n, step_n, kcal_n;
     logic [3:0] trim_n;
 
     logic       start;
     wire        done = step[2];                     // search finished
-    logic [4:0] last;       // last clock of the pulse
-    logic [4:0] sense;      // sense clock
+    logic [4:0] k5;         // code of the pulse in progress
+    logic [4:0] sense;      // sense clock after E, decided at its closing edge
+    logic [4:0] last;       // last clock of the pulse after E
     logic [2:0] probe;      // step of the bit under test
 
     wire        restart = (step == 3'd0) || (kin != kcal);
     wire  [3:0] base    = restart ? 4'b0000 : trim_q;   // trim kept so far
     wire  [2:0] kmin20  = base[3] ? 3'd5 : 3'd3;        // lowest code that can test 20 ns
 
-    always_comb begin
-        act_n   = act;
-        wcnt_n  = wcnt;
-        rdy_n   = rdy;
-        dpend_n = dpend;
-        busy_n  = busy;
-        cnt_n   = cnt;
-        kq_n    = kq;
-        trim_n  = trim_q;
-        step_n  = step;
-        kcal_n  = kcal;
+    // whole clocks of recycle at the trim taken
+    wire  [2:0] tsub = {1'b0, trim_n[3], 1'b0} + {2'b00, trim_n[2]};
+    wire  [2:0] rlen = (kin - 3'd1 > tsub) ? (kin - 3'd1 - tsub) : 3'd0;
 
-        sense = {1'b0, kq, 1'b0} + 5'd9;                 // 2k+9
+    always_comb begin
+        act_n      = act;
+        wcnt_n     = wcnt;
+        rdy_n      = rdy;
+        dpend_n    = dpend;
+        busy_n     = busy;
+        transfer_n = transfer;
+        after_n    = after;
+        cnt_n      = cnt;
+        kq_n       = kq;
+        recycle_n  = recycle;
+        half_n     = half;
+        trim_n     = trim_q;
+        step_n     = step;
+        kcal_n     = kcal;
+
+        k5    = {2'b00, kq};
+        sense = {2'b00, recycle} + 5'd1;
         last  = sense + 5'(SETTLE);
 
         start = rdy & en_s & fire_rise;
@@ -125,26 +153,39 @@ module sequencer #(
 
         if (start) begin
             // clock 0: code taken, bit under test set
-            busy_n = 1'b1;
-            cnt_n  = 5'd0;
-            kq_n   = kin;
-            rdy_n  = 1'b0;
+            busy_n  = 1'b1;
+            after_n = 1'b0;
+            cnt_n   = 5'd0;
+            kq_n    = kin;
+            rdy_n   = 1'b0;
             if (restart || !done) begin
                 kcal_n = kin;
                 step_n = probe;
                 trim_n = base | (4'b1000 >> probe);
             end
+            // the recycle is held for the pulse, because the decision changes the trim
+            // before the pulse ends
+            recycle_n = rlen;
         end else if (busy) begin
-            if (cnt == sense && !done) begin
-                // edge 2k+10: bit decided
+            cnt_n = cnt + 5'd1;
+
+            // transfer from clock k to the crossing or the limit
+            if (!after && cnt == k5 - 5'd1) transfer_n = 1'b1;
+            if (transfer && (zero_fall || cnt == k5 + 5'd11)) begin
+                transfer_n = 1'b0;
+                after_n    = 1'b1;
+                cnt_n      = 5'd0;
+                half_n     = zero_fall ? {4'(cnt - k5), ~zero_rise} : 5'd0;
+            end
+
+            if (after && cnt == sense && !done) begin
+                // bit decided at the edge that ends the sense clock
                 if (cmp) trim_n = trim_q & ~(4'b1000 >> step);
                 step_n = step + 3'd1;
             end
-            if (cnt == last) begin
+            if (after && cnt == last) begin
                 busy_n = 1'b0;
                 rdy_n  = 1'b1;
-            end else begin
-                cnt_n  = cnt + 5'd1;
             end
             if (!en_s) dpend_n = 1'b1;
         end else if (act && !rdy && en_s) begin
@@ -170,68 +211,77 @@ module sequencer #(
 
     // output decode for the next clock
     logic       m1_d, m1_rec_d, m2_d, m3_off_d, m4_set_d, m4_keep_d, strobe_d;
-    logic [4:0] k5, c;
-    logic [2:0] rlen;
-    // whole clocks taken off the recycle
-    wire  [2:0] tsub = {1'b0, trim_q[3], 1'b0} + {2'b00, trim_q[2]};
+    logic [4:0] kn, c, rn;
+    logic       head_d, tail_d;
 
     always_comb begin
-        k5 = {2'b00, kq_n};
+        kn = {2'b00, kq_n};
         c  = cnt_n;
-        rlen = (kq_n - 3'd1 > tsub) ? (kq_n - 3'd1 - tsub) : 3'd0;
+        rn = {2'b00, recycle_n};
 
-        m4_set_d  = busy_n && (c == k5 - 5'd2);
-        m4_keep_d = busy_n && (c >= k5 - 5'd2) && (c <= k5 + 5'd9);
-        m2_d      = busy_n && (c >= k5) && (c <= k5 + 5'd8);
-        m3_off_d  = m2_d;
-        m1_rec_d  = busy_n && (c >= k5 + 5'd9) && (c < k5 + 5'd9 + {2'b00, rlen});
-        m1_d      = (busy_n && (c < k5)) || m1_rec_d;
+        // before E, and from E on
+        head_d = busy_n && !after_n;
+        tail_d   = busy_n && after_n;
+
+        m4_set_d  = head_d && (c == kn - 5'd2);
+        m4_keep_d = (head_d && (c >= kn - 5'd2)) || (tail_d && (c == 5'd0));
+        m2_d      = transfer_n;
+        m3_off_d  = transfer_n;
+        m1_rec_d  = tail_d && (c < rn);
+        m1_d      = (head_d && (c < kn)) || m1_rec_d;
         // the window opens when the recycle command ends, and the comparator is clocked
         // outside once the stretched release has really happened. The window stays shut in
         // a pulse with no recycle, where M2 would still hold lin low at its opening edge.
-        strobe_d  = busy_n && (rlen != 3'd0) && (c >= k5 + 5'd9 + {2'b00, rlen})
-                    && (c <= {1'b0, kq_n, 1'b0} + 5'd9);
+        strobe_d  = tail_d && (rn != 5'd0) && (c == rn || c == rn + 5'd1);
     end
 
     // registers
     logic m1_rec_q, m1_rec_half;
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
-            act     <= 1'b0;
-            wcnt    <= 5'd0;
-            rdy     <= 1'b0;
-            dpend   <= 1'b0;
-            busy    <= 1'b0;
-            cnt     <= 5'd0;
-            kq      <= 3'd0;
-            trim_q  <= 4'b0000;
-            step    <= 3'd0;
-            kcal    <= 3'd0;
-            m1      <= 1'b0;
+            act      <= 1'b0;
+            wcnt     <= 5'd0;
+            rdy      <= 1'b0;
+            dpend    <= 1'b0;
+            busy     <= 1'b0;
+            transfer <= 1'b0;
+            after    <= 1'b0;
+            cnt      <= 5'd0;
+            kq       <= 3'd0;
+            recycle  <= 3'd0;
+            half     <= 5'd0;
+            trim_q   <= 4'b0000;
+            step     <= 3'd0;
+            kcal     <= 3'd0;
+            m1       <= 1'b0;
             m1_rec_q <= 1'b0;
-            m2      <= 1'b0;
-            m3_off  <= 1'b0;
-            m4_set  <= 1'b0;
-            m4_keep <= 1'b0;
-            strobe  <= 1'b0;
+            m2       <= 1'b0;
+            m3_off   <= 1'b0;
+            m4_set   <= 1'b0;
+            m4_keep  <= 1'b0;
+            strobe   <= 1'b0;
         end else begin
-            act     <= act_n;
-            wcnt    <= wcnt_n;
-            rdy     <= rdy_n;
-            dpend   <= dpend_n;
-            busy    <= busy_n;
-            cnt     <= cnt_n;
-            kq      <= kq_n;
-            trim_q  <= trim_n;
-            step    <= step_n;
-            kcal    <= kcal_n;
-            m1      <= m1_d;
+            act      <= act_n;
+            wcnt     <= wcnt_n;
+            rdy      <= rdy_n;
+            dpend    <= dpend_n;
+            busy     <= busy_n;
+            transfer <= transfer_n;
+            after    <= after_n;
+            cnt      <= cnt_n;
+            kq       <= kq_n;
+            recycle  <= recycle_n;
+            half     <= half_n;
+            trim_q   <= trim_n;
+            step     <= step_n;
+            kcal     <= kcal_n;
+            m1       <= m1_d;
             m1_rec_q <= m1_rec_d;
-            m2      <= m2_d;
-            m3_off  <= m3_off_d;
-            m4_set  <= m4_set_d;
-            m4_keep <= m4_keep_d;
-            strobe  <= strobe_d;
+            m2       <= m2_d;
+            m3_off   <= m3_off_d;
+            m4_set   <= m4_set_d;
+            m4_keep  <= m4_keep_d;
+            strobe   <= strobe_d;
         end
 
     // half a clock more recycle while trim bit 1 is clear, taken on the falling edge so
@@ -247,5 +297,6 @@ module sequencer #(
     assign calibrated = done;
     assign trim       = trim_q;
     assign dsel       = ~trim_q[0];
+    assign period     = half;
 
 endmodule

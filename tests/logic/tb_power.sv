@@ -9,16 +9,17 @@ module tb_power;
     localparam real WINDOW_START = 3000.0;
     localparam int WINDOW_FIRES = 4;
 
-    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0;
+    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0, zero = 1'b0;
     logic [2:0] code = 3'd6;
     wire        m1, m1_rec, dsel, m2, m3_off, m4_set, m4_keep, strobe;
     wire        ref_en, ref_hold, ready, calibrated;
     wire  [3:0] trim;
+    wire  [4:0] period;
 
     sequencer dut (
-        .clk, .rst_n, .enable, .fire, .code, .cmp,
+        .clk, .rst_n, .enable, .fire, .code, .cmp, .zero,
         .m1, .m1_rec, .dsel, .m2, .m3_off, .m4_set, .m4_keep, .strobe,
-        .ref_en, .ref_hold, .ready, .calibrated, .trim
+        .ref_en, .ref_hold, .ready, .calibrated, .trim, .period
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -27,6 +28,13 @@ module tb_power;
     wire comparator_clock = strobe & ~(m1 | m1_rec);
     always @(posedge comparator_clock)
         cmp <= 40 * trim[3] + 20 * trim[2] + 10 * trim[1] + 5 * trim[0] > 37;
+
+    // zero_sense, reporting 3 ns after a crossing 181 ns after M2 turns on
+    always @(posedge m2) begin
+        #184.0;
+        if (m4_keep) zero = 1'b1;
+    end
+    always @(negedge m4_keep) #3.0 zero = 1'b0;
 
     int pulses = 0;
     always @(posedge ref_hold) if ($realtime >= WINDOW_START) pulses++;

@@ -5,30 +5,31 @@ module tb_reset;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       enable, fire, cmp;
+    logic       enable, fire, cmp, zero;
     logic [2:0] code;
     wire        m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe;
     wire        ref_en, ref_hold, ready, calibrated;
     wire        dsel;
     wire  [3:0] trim;
+    wire  [4:0] period;
 
     sequencer dut (
-        .clk, .rst_n, .enable, .fire, .code, .cmp,
+        .clk, .rst_n, .enable, .fire, .code, .cmp, .zero,
         .m1, .m1_rec, .dsel, .m2, .m3_off, .m4_set, .m4_keep, .strobe,
-        .ref_en, .ref_hold, .ready, .calibrated, .trim
+        .ref_en, .ref_hold, .ready, .calibrated, .trim, .period
     );
 
     always #(T / 2) clk = ~clk;
 
-    wire [15:0] outputs = {m1, m1_rec, dsel, m2, m3_off, m4_set, m4_keep, strobe,
-                           ref_en, ref_hold, ready, calibrated, trim};
+    wire [20:0] outputs = {m1, m1_rec, dsel, m2, m3_off, m4_set, m4_keep, strobe,
+                           ref_en, ref_hold, ready, calibrated, trim, period};
 
-    // m1 m1_rec dsel m2 m3_off m4_set m4_keep strobe ref_en ref_hold ready calibrated trim
-    localparam logic [15:0] IDLE = {2'b00, 1'b1, 13'b0};
+    // m1 m1_rec dsel m2 m3_off m4_set m4_keep strobe ref_en ref_hold ready calibrated trim period
+    localparam logic [20:0] IDLE = {2'b00, 1'b1, 18'b0};
 
-    function automatic int unknown_bits(input logic [15:0] value);
+    function automatic int unknown_bits(input logic [20:0] value);
         int count = 0;
-        for (int i = 0; i < 16; i++)
+        for (int i = 0; i < 21; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
         return count;
     endfunction
@@ -39,14 +40,14 @@ module tb_reset;
     // reset with every input unknown, then with the inputs toggling
     initial begin
         rst_n = 1'b0;
-        {enable, fire, cmp, code} = 'x;
+        {enable, fire, cmp, zero, code} = 'x;
         #(0.3 * T);
         unknown += unknown_bits(outputs);
         repeat (3) @(negedge clk);
         unknown += unknown_bits(outputs);
         if (outputs !== IDLE) idle_wrong++;
 
-        enable = 1'b1; fire = 1'b1; cmp = 1'b1; code = 3'd6;
+        enable = 1'b1; fire = 1'b1; cmp = 1'b1; zero = 1'b1; code = 3'd6;
         repeat (3) @(negedge clk);
         unknown += unknown_bits(outputs);
         fire = 1'b0;
@@ -54,10 +55,11 @@ module tb_reset;
         repeat (4) @(negedge clk);
         unknown += unknown_bits(outputs);
 
-        // reset in the middle of a pulse
+        // reset in the middle of a pulse, after a transfer that ended at once and set period
         repeat (40) @(negedge clk);
         fire = 1'b1;
-        repeat (8) @(negedge clk);
+        repeat (12) @(negedge clk);
+        if (period === 5'd0) idle_wrong++;
         rst_n = 1'b0;
         #1;
         unknown += unknown_bits(outputs);

@@ -3,17 +3,18 @@
 module tb_sequencer;
     localparam real T = 20.0;
 
-    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0;
+    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0, zero = 1'b0;
     logic [2:0] code = 3'd6;
     wire        m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe;
     wire        ref_en, ref_hold, ready, calibrated;
     wire        dsel;
     wire [3:0]  trim;
+    wire [4:0]  period;
 
     sequencer dut (
-        .clk, .rst_n, .enable, .fire, .code, .cmp,
+        .clk, .rst_n, .enable, .fire, .code, .cmp, .zero,
         .m1, .m1_rec, .dsel, .m2, .m3_off, .m4_set, .m4_keep, .strobe,
-        .ref_en, .ref_hold, .ready, .calibrated, .trim
+        .ref_en, .ref_hold, .ready, .calibrated, .trim, .period
     );
 
     always #(T/2) clk = ~clk;           // rising edges at 10, 30, 50 ... ns
@@ -50,19 +51,38 @@ module tb_sequencer;
     localparam real FINE_DELAY   = 5.0;      // ns added by the delay cell while dsel is high
     localparam real DRIVER_DELAY = 3.0;      // ns, release of M1 later than its turn-on
     localparam real THRESHOLD    = 0.1e-3;   // A, residual read as too short above this
+    localparam real ZERO_DELAY   = 3.0;      // ns from the crossing to zero
+    localparam real ZERO_RELEASE = 3.0;      // ns from m4_keep falling to zero falling
+    localparam real NEVER        = 1.0e6;    // ns, a crossing that does not come
+    localparam int  LIMIT        = 12;       // clocks of transfer at most
 
     // model variant in force
     real vbat = VBAT, inductance = INDUCTANCE, driver_delay = DRIVER_DELAY;
+    real capacitance = CAPACITANCE, zero_delay = ZERO_DELAY, zero_release = ZERO_RELEASE;
+    bit  zero_missing = 1'b0;           // zero_sense never reports
+    bit  zero_glitch = 1'b0;            // zero unknown for a while after power-up
 
-    // the inductor loss follows from its Q at resonance with the transducer, and every phase
-    // uses the same loop resistance of two closed switches and the battery
+    // the inductor loss follows from its Q at resonance with the nominal transducer, and every
+    // phase with the battery uses the same loop resistance of two closed switches and the battery
+    function automatic real inductor_resistance(input real l);
+        return $sqrt(l / CAPACITANCE) / Q_INDUCTOR;
+    endfunction
+
     function automatic real loop_resistance(input real l);
-        return $sqrt(l / CAPACITANCE) / Q_INDUCTOR + 2.0 * R_SWITCH + R_BATTERY;
+        return inductor_resistance(l) + 2.0 * R_SWITCH + R_BATTERY;
+    endfunction
+
+    // half period of the transfer, from M2's rise to lout's zero crossing
+    function automatic real crossing_time(input real l, input real cap);
+        real alpha;
+        alpha = loop_resistance(l) / (2.0 * l);
+        return 3.14159265358979 / $sqrt(1.0 / (l * cap) - alpha * alpha) * 1.0e9;
     endfunction
 
     // inductor current at the release of M1, positive while still flowing back to the battery
     function automatic real residual(input real charge_ns, input real transfer_ns,
-                                     input real recycle_ns, input real v, input real l,
+                                     input real crossing_ns, input real recycle_ns,
+                                     input real v, input real l, input real cap,
                                      input real delay_ns);
         real r, tau, drive, i1, alpha, wd, t, j0, tr;
         r     = loop_resistance(l);
@@ -72,16 +92,49 @@ module tb_sequencer;
         // charge from the battery
         i1 = drive * (1.0 - $exp(-charge_ns * 1.0e-9 / tau));
 
-        // transfer, capacitor from 0 V
+        // transfer, capacitor from 0 V, up to the crossing or the end of the transfer
         alpha = r / (2.0 * l);
-        wd    = $sqrt(1.0 / (l * CAPACITANCE) - alpha * alpha);
-        t     = transfer_ns * 1.0e-9;
+        wd    = $sqrt(1.0 / (l * cap) - alpha * alpha);
+        t     = ((crossing_ns < transfer_ns) ? crossing_ns : transfer_ns) * 1.0e-9;
         j0    = -i1 * $exp(-alpha * t) * ($cos(wd * t) - alpha / wd * $sin(wd * t));
+
+        // freewheel through M2 and M3 from the crossing to the end of the transfer
+        if (crossing_ns < transfer_ns)
+            j0 = j0 * $exp(-(transfer_ns - crossing_ns) * 1.0e-9 * (r - R_BATTERY) / l);
 
         // recycle into the battery
         if (recycle_ns <= 0.0) return j0;
         tr = (recycle_ns + delay_ns) * 1.0e-9;
         return (j0 + drive) * $exp(-tr / tau) - drive;
+    endfunction
+
+    // zero_sense of the variant in force
+    // a report that would land within 50 ps of a clock edge is moved 100 ps later, so that
+    // the flops never sample it on the very edge
+    function automatic real crossing_now();
+        return zero_missing ? NEVER : crossing_time(inductance, capacitance);
+    endfunction
+
+    function automatic real zero_time();
+        real at, off;
+        at  = crossing_now() + zero_delay;
+        off = at - T / 2 * $floor(at / (T / 2) + 0.5);
+        if (off > -0.05 && off < 0.05) at = at + 0.1;
+        return at;
+    endfunction
+
+    // half clocks from M2's rise to the first edge that sees zero, 0 past the limit
+    function automatic int expected_period();
+        int h;
+        h = int'($floor(zero_time() / (T / 2))) + 1;
+        return (h <= 2 * LIMIT - 1) ? h : 0;
+    endfunction
+
+    // clocks of transfer
+    function automatic int transfer_clocks();
+        int h;
+        h = expected_period();
+        return (h == 0) ? LIMIT : h / 2 + 1;
     endfunction
 
     // recycle in ns with the tail and the fine delay, none when no whole clock is left
@@ -91,7 +144,8 @@ module tb_sequencer;
     endfunction
 
     function automatic real model_residual(input int k, input logic [3:0] t);
-        return residual(k * T, 9 * T, recycle_time(k, t), vbat, inductance, driver_delay);
+        return residual(k * T, transfer_clocks() * T, crossing_now(), recycle_time(k, t),
+                        vbat, inductance, capacitance, driver_delay);
     endfunction
 
     // largest trim that leaves a recycle at code k and that the comparator reads as not too short
@@ -110,10 +164,45 @@ module tb_sequencer;
         driver_delay = delay_ns;
     endtask
 
+    task automatic use_load(input real cap, input real delay_ns, input real release_ns,
+                            input bit missing, input bit glitch);
+        capacitance  = cap;
+        zero_delay   = delay_ns;
+        zero_release = release_ns;
+        zero_missing = missing;
+        zero_glitch  = glitch;
+    endtask
+
+    // zero_sense model
+    // powered from m4_keep, it reports the crossing zero_delay after it and drops zero_release
+    // after m4_keep falls, and may leave zero unknown for 35 ns after power-up
+    integer zero_in_last_clock = 0;     // zero rose after the last edge that counts
+    integer zero_after_transfer = 0;    // zero rose while M2 was already off
+
+    always @(posedge m2) begin : zero_sense
+        if (!zero_missing) begin
+            #(zero_time());
+            if (m4_keep) zero = 1'b1;
+            if (m2 && zero_time() > (2 * LIMIT - 1) * T / 2) zero_in_last_clock++;
+            if (!m2 && m4_keep) zero_after_transfer++;
+        end
+    end
+
+    always @(posedge m4_keep) begin
+        if (zero_glitch) begin
+            zero = 1'bx;
+            #35 zero = 1'b0;
+        end
+    end
+
+    always @(negedge m4_keep) begin
+        #(zero_release) zero = 1'b0;
+    end
+
     // comparator model
     // clocked once the window is open and M1 is off, it reads too long (0) when no release
     // of M1 came before in the pulse, because lin then still sits at ground behind M2, and
-    // otherwise too short (1) when the residual from the phase lengths is above the threshold
+    // otherwise too short (1) when the residual of the phases it was given is above the threshold
     bit  transfer_seen = 1'b0, recycled = 1'b0;
     int  windows = 0, comparator_clocks = 0;
     wire m1_any = m1 | m1_rec;
@@ -155,33 +244,35 @@ module tb_sequencer;
         real released;
         comparator_clocks++;
         released = recycle_ns + (dsel ? FINE_DELAY : 0.0);
-        cmp <= recycled && residual(charge_ns, transfer_ns, released, vbat, inductance,
-                                    driver_delay) > THRESHOLD;
+        cmp <= recycled && residual(charge_ns, transfer_ns, crossing_now(), released, vbat,
+                                    inductance, capacitance, driver_delay) > THRESHOLD;
     end
 
     // monitor of the phase table, checked at every clock
     integer     n = -1;                 // clock number in the pulse, -1 idle
     integer     kk;                     // code of the pulse
     logic [3:0] tif;                    // trim in force
+    integer     finish;                 // first clock after the transfer (E)
+    integer     rr;                     // whole clocks of recycle
+    integer     sense;                  // sense clock
+    integer     half;                   // period of the pulse
+    logic [4:0] held = 5'd0;            // period before the transfer ends
     integer     pulses = 0;             // pulses started
-    realtime    t_edge0;                // time of the last edge 0
     logic [3:0] trims[$];               // trim in force of each pulse
     bit         expect_ready_back = 1'b1;
     bit         forced_trim = 1'b0;     // trim register forced to a trim with no recycle
+    integer     lengths[LIMIT + 2];     // pulses by clocks of transfer, LIMIT + 1 at the limit
+    integer     periods[32];            // pulses by period
 
-    task automatic model(input integer i, input integer k, input logic [3:0] t,
-                         output logic [6:0] o);
-        integer R;
-        R = whole_recycle(k, t);
-        if (R < 0) R = 0;
-        o[6] = (i < k) || (i >= k+9 && i < k+9+R);   // m1
+    task automatic model(input integer i, output logic [6:0] o);
+        o[6] = (i < kk) || (i >= finish && i < finish + rr);         // m1
         // m1_rec, with its half-clock tail while trim bit 1 is clear
-        o[5] = (i >= k+9 && i < k+9+R) || (R > 0 && !t[1] && i == k+9+R);
-        o[4] = (i >= k && i <= k+8);                  // m2
-        o[3] = (i >= k && i <= k+8);                  // m3_off
-        o[2] = (i == k-2);                            // m4_set
-        o[1] = (i >= k-2 && i <= k+9);                // m4_keep
-        o[0] = (R > 0 && i >= k+9+R && i <= 2*k+9);   // strobe window
+        o[5] = (i >= finish && i < finish + rr) || (rr > 0 && !tif[1] && i == finish + rr);
+        o[4] = (i >= kk && i < finish);                              // m2
+        o[3] = (i >= kk && i < finish);                              // m3_off
+        o[2] = (i == kk - 2);                                        // m4_set
+        o[1] = (i >= kk - 2 && i <= finish);                         // m4_keep
+        o[0] = (rr > 0 && (i == finish + rr || i == finish + rr + 1));   // strobe window
     endtask
 
     // reference search
@@ -233,9 +324,15 @@ module tb_sequencer;
                 n = 0;
                 kk = clampk(code);
                 tif = trim;
+                rr = whole_recycle(kk, tif);
+                if (rr < 0) rr = 0;
+                half = expected_period();
+                finish = kk + transfer_clocks();
+                sense = finish + rr + 1;
                 pulses++;
-                t_edge0 = $realtime - 1;
                 trims.push_back(trim);
+                lengths[half == 0 ? LIMIT + 1 : finish - kk]++;
+                periods[half]++;
                 transfer_seen = 1'b0;
                 recycled = 1'b0;
                 windows = 0;
@@ -251,31 +348,48 @@ module tb_sequencer;
             end else if (n >= 0) begin
                 n++;
             end
-            if (n >= 0 && n == 2*kk + 11) begin
-                check(!ref_hold, "ref_hold falls at edge 2k+11");
+            if (n >= 0 && n == sense + 2) begin
+                check(!ref_hold, "ref_hold falls after the second settle clock");
                 check(got == 7'd0, "outputs idle after the pulse");
+                check(period === 5'(half), "period held after the pulse");
                 if (expect_ready_back)
-                    check(ready, "ready returns at edge 2k+11");
+                    check(ready, "ready in the last settle clock");
+                held = 5'(half);
                 n = -1;
             end else if (n >= 0) begin
-                model(n, kk, tif, exp_o);
+                model(n, exp_o);
                 if (got !== exp_o)
-                    $display("  clock %0d code %0d trim %b: got %b expected %b", n, kk, tif, got, exp_o);
+                    $display("  clock %0d code %0d trim %b E %0d: got %b expected %b",
+                             n, kk, tif, finish, got, exp_o);
                 check(got === exp_o, "phase outputs");
                 check(ref_hold && !ready, "ref_hold 1 and ready 0 during the pulse");
-                if (n <= 2*kk + 9 && n > 0)
+                if (n < finish) begin
+                    check(period === held, "period of the last transfer until the transfer ends");
+                end else begin
+                    if (period !== 5'(half))
+                        $display("  clock %0d code %0d E %0d: period %0d expected %0d", n, kk, finish,
+                                 period, half);
+                    check(period === 5'(half), "period from the end of the transfer");
+                end
+                if (n <= sense && n > 0)
                     check(trim === tif, "trim steady until the decision");
-                if (n == 2*kk + 10) begin
+                if (n == sense + 1) begin
                     if (forced_trim)
                         check(!recycled && windows == 0 && comparator_clocks == 0,
                               "no window and no comparator clock without a recycle");
                     else
                         check(recycled && windows == 1 && comparator_clocks == 1,
                               "one window and one comparator clock after a release in every pulse");
-                    search_decide(kk, cmp);
+                    if (search_bit >= 0) begin
+                        search_decide(kk, cmp);
+                        check(trim === search_kept, "bit decided at the edge that ends the sense clock");
+                    end else begin
+                        check(trim === tif, "no decision once the search has finished");
+                    end
                 end
             end else begin
                 check(got == 7'd0 && !ref_hold, "idle outputs");
+                check(period === held, "period held while idle");
             end
             check(dsel === ~trim[0], "dsel = ~trim[0]");
             if (!ref_en) begin
@@ -286,17 +400,36 @@ module tb_sequencer;
             check(calibrated === search_done, "calibrated exactly when the search has finished");
         end else begin
             search_reset();
+            held = 5'd0;
         end
     end
 
     // the tail of m1_rec ends on the falling edge
     always @(negedge clk) begin : half_monitor
-        integer R;
         #1;
-        if (rst_n && n >= 0 && n < 2*kk + 11) begin
-            R = whole_recycle(kk, tif);
-            if (R < 0) R = 0;
-            check(m1_rec === (n >= kk+9 && n < kk+9+R), "m1_rec low half a clock after its tail");
+        if (rst_n && n >= 0 && n <= sense + 1)
+            check(m1_rec === (n >= finish && n < finish + rr), "m1_rec low half a clock after its tail");
+    end
+
+    // acceptance of each strobe against ready in the clock of its synchronised edge
+    bit     judging = 1'b0;
+    integer spacing_now = 0;
+    integer accepted[24:25], refused[24:25];
+
+    always @(posedge fire) if (judging) begin : acceptance
+        bit said, busy_before, started;
+        @(posedge clk);
+        @(posedge clk);
+        #1.5;
+        said        = ready;
+        busy_before = ref_hold;
+        @(posedge clk);
+        #1.5;
+        started = ref_hold && !busy_before;
+        check(started === said, "strobe accepted exactly when ready is high at its synchronised edge");
+        if (spacing_now == 24 || spacing_now == 25) begin
+            if (started) accepted[spacing_now]++;
+            else         refused[spacing_now]++;
         end
     end
 
@@ -310,10 +443,32 @@ module tb_sequencer;
     // count strobes, spacing clocks apart, the first at phase ns after a rising edge
     task automatic train(input integer count, input integer spacing, input real phase);
         realtime t0;
+        judging = 1'b1;
+        spacing_now = spacing;
         @(posedge clk);
         t0 = $realtime + 2*T + phase;
         for (int i = 0; i < count; i++) strobe_at(t0 + i*spacing*T);
         #(40*T);
+        judging = 1'b0;
+    endtask
+
+    // strobes spacing clocks apart until wanted pulses have started, three times as many at most
+    task automatic train_pulses(input integer wanted, input integer spacing, input real phase);
+        realtime t0, due;
+        integer  p0;
+        judging = 1'b1;
+        spacing_now = spacing;
+        p0 = pulses;
+        @(posedge clk);
+        t0 = $realtime + 2*T + phase;
+        for (int i = 0; i < 3 * wanted; i++) begin
+            due = t0 + i*spacing*T;
+            if (due > $realtime) #(due - $realtime);
+            if (pulses - p0 >= wanted) break;
+            strobe_at(due);
+        end
+        #(40*T);
+        judging = 1'b0;
     endtask
 
     task automatic do_enable(input real phase, output realtime t_ready);
@@ -337,20 +492,44 @@ module tb_sequencer;
         return text;
     endfunction
 
+    function automatic string load_text();
+        string text;
+        text = $sformatf("%0.1f V %0.1f uH %0.0f pF, release %0.1f ns late, ", vbat, inductance * 1.0e6,
+                         capacitance * 1.0e12, driver_delay);
+        if (zero_missing) return {text, "no zero"};
+        return {text, $sformatf("zero %0.2f ns after the crossing", zero_delay)};
+    endfunction
+
     real phases[8] = '{0.3, 2.5, 6.0, 9.7, 10.3, 13.0, 17.5, 19.8};
-    real phase_inductances[8] = '{14.0e-6, 15.0e-6, 16.0e-6, 17.0e-6, 18.0e-6, 20.0e-6, 23.0e-6, 27.0e-6};
+
+    // loads of the phase runs: inductance, capacitance, zero delay, zero never, zero unknown at power-up
+    real load_inductances[8]  = '{20.0e-6, 15.0e-6, 23.0e-6, 27.0e-6, 27.0e-6, 33.0e-6, 40.0e-6, 27.0e-6};
+    real load_capacitances[8] = '{120.0e-12, 144.0e-12, 120.0e-12, 120.0e-12, 144.0e-12, 144.0e-12,
+                                  144.0e-12, 120.0e-12};
+    real load_delays[8]       = '{2.0, 5.0, 6.5, 3.0, 3.0, 4.0, 2.0, 3.0};
+    bit  load_missing[8]      = '{0, 0, 0, 0, 0, 0, 0, 1};
+    bit  load_glitch[8]       = '{0, 1, 0, 1, 0, 1, 0, 1};
+
     real batteries[3] = '{3.0, 3.6, 4.2};
+    real sweep_capacitances[3] = '{96.0e-12, 120.0e-12, 144.0e-12};
+    real sweep_inductances[3] = '{20.0e-6, 27.0e-6, 33.0e-6};
     bit  covered[2:6][16];
 
     initial begin : main
         realtime tr, tl;
-        integer p0, R, expected, runs, pairs;
+        integer p0, R, expected, runs, pairs, spacing;
         logic [3:0] tt;
+        string text;
+
+        foreach (lengths[i]) lengths[i] = 0;
+        foreach (periods[i]) periods[i] = 0;
+        accepted = '{0, 0};
+        refused  = '{0, 0};
 
         // reset values, with no initial values in the RTL
         #(3*T + 3);
         check({m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe, ref_en, ref_hold,
-               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 1'b1,
+               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 1'b1 && period === 5'd0,
               "reset values");
         #(2.3) rst_n = 1'b1;
         #(5*T);
@@ -365,60 +544,100 @@ module tb_sequencer;
             do_disable();
         end
 
-        // strobes 25 clocks apart at code 6 and many phases, a new search each
+        // strobes 24 and 25 clocks apart at code 6, many phases and loads, a new search each
         code = 3'd6;
-        foreach (phases[i]) begin
-            use_variant(VBAT, phase_inductances[i], DRIVER_DELAY);
-            expected = best_trim(6);
-            do_enable(phases[i], tr);
-            p0 = pulses;
-            trims.delete();
-            train(5, 25, phases[i]);
-            check(pulses - p0 == 5, $sformatf("5 strobes 25 clocks apart, phase %0.1f: 5 pulses", phases[i]));
-            check(trims.size() == 5 && trims[0] == 4'b1000, "pulse 1 tests 40 ns");
-            check(calibrated, "calibrated after 4 pulses");
-            check(trim_ns(trim) == expected,
-                  $sformatf("search converges: %0.1f uH best %0d ns trim %b", inductance * 1.0e6, expected, trim));
-            if (trims.size() == 5) check(trims[4] == trim, "fifth pulse uses the final trim");
-            do_disable();
-        end
+        foreach (phases[i])
+            for (spacing = 24; spacing <= 25; spacing++) begin
+                use_variant(VBAT, load_inductances[i], DRIVER_DELAY);
+                use_load(load_capacitances[i], load_delays[i], 2.0 + 0.5 * i, load_missing[i],
+                         load_glitch[i]);
+                expected = best_trim(6);
+                if (spacing == 24)
+                    $display("load %0d: %s: transfer %0d clocks, period %0d, best trim %0d ns",
+                             i, load_text(), transfer_clocks(), expected_period(), expected);
+                do_enable(phases[i], tr);
+                trims.delete();
+                train_pulses(5, spacing, phases[i]);
+                check(trims.size() == 5 && trims[0] == 4'b1000, "pulse 1 tests 40 ns");
+                check(calibrated, "calibrated after 4 pulses");
+                check(trim_ns(trim) == expected,
+                      $sformatf("search converges: %s, best %0d ns, trim %b", load_text(), expected, trim));
+                if (trims.size() == 5) check(trims[4] == trim, "fifth pulse uses the final trim");
+                do_disable();
+            end
 
-        // inductors from 12 to 40 uH, each at three driver delays with the battery voltage in
-        // turn, at codes 2 to 6 and at the clamped codes with the middle delay
+        // inductors from 12 to 40 uH and loads from 96 to 144 pF, each at three driver delays
+        // with the battery voltage in turn, at codes 2 to 6 and at the clamped codes with the
+        // middle delay, strobes 24 or 25 clocks apart
         runs = 0;
         for (int c = 0; c < 8; c++)
             for (int step = 0; step <= 56; step++)
                 for (int d = 0; d < 3; d++) begin
                     if ((c < 2 || c > 6) && d != 1) continue;
                     use_variant(batteries[(step + d) % 3], (12.0 + 0.5 * step) * 1.0e-6, 1.0 + 2.0 * d);
+                    use_load(sweep_capacitances[(step + 2 * d + c) % 3], 1.5 + 0.25 * ((step + c) % 23),
+                             2.0 + d, 1'b0, (step % 5) == 0);
                     code = c[2:0];
                     expected = best_trim(clampk(code));
                     covered[clampk(code)][expected / 5] = 1'b1;
                     runs++;
                     do_enable(4.0, tr);
                     trims.delete();
-                    train(5, 25, 7.0);
+                    train_pulses(5, 24 + (step + c) % 2, 0.7 + ((3 * step + 7 * d + c) % 19));
                     check(trims.size() == 5, "5 pulses");
                     check(calibrated && trim_ns(trim) == expected,
-                          $sformatf("search code %0d, %0.1f V %0.1f uH %0.1f ns: best %0d ns, trim %b, pulses%s",
-                                    c, vbat, inductance * 1.0e6, driver_delay, expected, trim, trim_list()));
+                          $sformatf("search code %0d, %s: best %0d ns, trim %b, pulses%s",
+                                    c, load_text(), expected, trim, trim_list()));
                     if (trims.size() == 5) check(trims[4] == trim, "fifth pulse uses the final trim");
                     do_disable();
                 end
+
+        // release of M1 from 0 to 45 ns late, which moves the best trim over its whole range
+        for (int c = 2; c <= 6; c++)
+            for (int d = 0; d <= 45; d++) begin
+                use_variant(VBAT, sweep_inductances[(d + c) % 3], real'(d));
+                use_load(sweep_capacitances[(d + 2 * c) % 3], 2.0 + 0.5 * (d % 9), 2.5, 1'b0, 1'b0);
+                code = c[2:0];
+                expected = best_trim(c);
+                covered[c][expected / 5] = 1'b1;
+                runs++;
+                do_enable(4.0, tr);
+                trims.delete();
+                train_pulses(5, 24 + d % 2, 0.7 + ((7 * d + c) % 19));
+                check(trims.size() == 5, "5 pulses");
+                check(calibrated && trim_ns(trim) == expected,
+                      $sformatf("search code %0d, %s: best %0d ns, trim %b, pulses%s",
+                                c, load_text(), expected, trim, trim_list()));
+                do_disable();
+            end
+
         pairs = 0;
         for (int k = 2; k <= 6; k++)
             for (int t = 0; t < 16; t++)
                 if (covered[k][t]) pairs++;
         $display("model sweep: %0d searches, %0d pairs of code and best trim", runs, pairs);
 
-        // spacing: 23 clocks refused, 24 accepted at code 6
+        // shortest spacing after calibration at code 6 with one whole clock trimmed off the
+        // recycle: 24 clocks after a transfer of 10 clocks, 25 after one of 11
         code = 3'd6;
         use_variant(VBAT, INDUCTANCE, DRIVER_DELAY);
+        use_load(CAPACITANCE, ZERO_DELAY, ZERO_RELEASE, 1'b0, 1'b0);
+        check(transfer_clocks() == 10 && whole_recycle(6, 4'(best_trim(6) / 5)) == 4,
+              "10 clocks of transfer and 4 of recycle at the nominal load");
         do_enable(3.0, tr);
+        train_pulses(5, 25, 11.0);
+        check(calibrated && trim_ns(trim) == best_trim(6), "calibrated at the nominal load");
         p0 = pulses;  train(2, 23, 11.0);
         check(pulses - p0 == 1, "strobe 23 clocks after the previous one is ignored");
-        p0 = pulses;  train(2, 24, 11.0);
-        check(pulses - p0 == 2, "strobes 24 clocks apart both start a pulse");
+        p0 = pulses;  train(3, 24, 11.0);
+        check(pulses - p0 == 3, "strobes 24 clocks apart all start a pulse");
+        use_load(144.0e-12, ZERO_DELAY, ZERO_RELEASE, 1'b0, 1'b0);
+        check(transfer_clocks() == 11, "11 clocks of transfer at 144 pF");
+        p0 = pulses;  train(3, 24, 6.0);
+        check(pulses - p0 == 2, "a transfer of 11 clocks refuses a strobe 24 clocks later");
+        p0 = pulses;  train(3, 25, 6.0);
+        check(pulses - p0 == 3, "a transfer of 11 clocks takes strobes 25 clocks apart");
+        use_load(CAPACITANCE, ZERO_DELAY, ZERO_RELEASE, 1'b0, 1'b0);
 
         // strobe inside a pulse ignored, the next one accepted
         p0 = pulses;  train(2, 10, 5.0);
@@ -442,9 +661,10 @@ module tb_sequencer;
         @(posedge ready); #(T);
 
         // a code change restarts the search at the next pulse, 0 after 2 does not
-        // a 15 uH inductor keeps 40 ns at code 4 and the whole reachable trim at codes 2 and 3
+        // a 15 uH inductor with M1 released 36 ns late keeps 40 ns at code 4 and the whole
+        // reachable trim at codes 2 and 3
         code = 3'd6;
-        use_variant(VBAT, 15.0e-6, DRIVER_DELAY);
+        use_variant(VBAT, 15.0e-6, 36.0);
         trims.delete();
         train(5, 25, 8.0);
         check(calibrated && trim_ns(trim) == best_trim(6), "calibrated at code 6");
@@ -504,6 +724,7 @@ module tb_sequencer;
         #(3*T);
         check(!ready && !ref_en && trim == 0 && !calibrated && dsel == 1'b1,
               "disabled after the pulse in progress");
+        check(period === held && period != 5'd0, "period kept after the disable");
         expect_ready_back = 1'b1;
 
         // enable low and high again inside a pulse still restarts the search
@@ -530,7 +751,7 @@ module tb_sequencer;
         rst_n = 1'b0;
         #0.5;
         check({m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe, ref_en, ref_hold,
-               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 1'b1,
+               ready, calibrated} === 11'd0 && trim === 4'd0 && dsel === 1'b1 && period === 5'd0,
               "reset during a pulse: all idle at once");
         n = -1;
         #(3*T) rst_n = 1'b1;
@@ -552,6 +773,24 @@ module tb_sequencer;
                     check(R*20 + 10*(1 - tt[1]) + 5 + 5*(1 - tt[0]) == 20*k - trim_ns(tt),
                           "recycle length identity");
             end
+
+        // coverage of the transfer lengths and of the strobe spacings
+        for (int clocks = 9; clocks <= LIMIT + 1; clocks++)
+            check(lengths[clocks] > 0, $sformatf("pulses with %0d clocks of transfer", clocks));
+        check(zero_in_last_clock > 0 && zero_after_transfer > 0,
+              "zero rising in the last clock of a transfer at the limit, and after it");
+        check(accepted[24] > 0 && refused[24] > 0 && accepted[25] > 0 && refused[25] > 0,
+              "strobes 24 and 25 clocks apart both accepted and refused");
+        text = "";
+        for (int clocks = 1; clocks <= LIMIT + 1; clocks++) text = {text, $sformatf(" %0d", lengths[clocks])};
+        $display("pulses by clocks of transfer (1 to 12, then the limit):%s", text);
+        text = "";
+        for (int h = 0; h <= 2 * LIMIT - 1; h++) text = {text, $sformatf(" %0d", periods[h])};
+        $display("pulses by period (0 to 23 half clocks):%s", text);
+        $display("zero in the last clock of a transfer at the limit: %0d pulses, after the transfer: %0d pulses",
+                 zero_in_last_clock, zero_after_transfer);
+        $display("strobes 24 clocks apart: %0d accepted, %0d refused; 25 clocks apart: %0d accepted, %0d refused",
+                 accepted[24], refused[24], accepted[25], refused[25]);
 
         $display("pulses started: %0d", pulses);
         $display("%0d passed, %0d failed", n_pass, n_fail);

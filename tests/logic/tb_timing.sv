@@ -3,20 +3,22 @@
 module tb_timing;
     localparam real T = 20.0;
     localparam real BEST_TRIM_NS = 22.0;
+    localparam real CROSSING_NS = 181.0;
     localparam int  MAX_PULSES = 8;
     localparam int  MAX_CLOCKS = 100;
 
-    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0;
+    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0, zero = 1'b0;
     logic [2:0] code = 3'd6;
     wire        m1, m1_rec, m2, m3_off, m4_set, m4_keep, strobe;
     wire        ref_en, ref_hold, ready, calibrated;
     wire        dsel;
     wire [3:0]  trim;
+    wire [4:0]  period;
 
     sequencer dut (
-        .clk, .rst_n, .enable, .fire, .code, .cmp,
+        .clk, .rst_n, .enable, .fire, .code, .cmp, .zero,
         .m1, .m1_rec, .dsel, .m2, .m3_off, .m4_set, .m4_keep, .strobe,
-        .ref_en, .ref_hold, .ready, .calibrated, .trim
+        .ref_en, .ref_hold, .ready, .calibrated, .trim, .period
     );
 
     always #(T / 2) clk = ~clk;
@@ -27,6 +29,15 @@ module tb_timing;
     wire cmp_clock = strobe & ~(m1 | m1_rec);
     always @(posedge cmp_clock)
         cmp <= real'(40 * trim[3] + 20 * trim[2] + 10 * trim[1] + 5 * trim[0]) > BEST_TRIM_NS;
+
+    // zero_sense model
+    // lout crosses zero CROSSING_NS after M2 turns on, zero follows 3 ns later and falls
+    // 3 ns after m4_keep
+    always @(posedge m2) begin
+        #(CROSSING_NS + 3.0);
+        if (m4_keep) zero = 1'b1;
+    end
+    always @(negedge m4_keep) #3.0 zero = 1'b0;
 
     task automatic wait_for_ready(input logic level);
         int clocks = 0;
