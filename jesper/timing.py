@@ -6,7 +6,7 @@ import numpy as np
 
 from jesper import MeasurementError
 
-ROWS = ("clk", "fire", "m1", "m1_rec", "m2", "m3_off", "m4_set", "m4_keep", "strobe", "ref_hold")
+ROWS = ("clk", "fire", "m1", "m1_rec", "m2", "m3_off", "zero", "m4_set", "m4_keep", "strobe", "ref_hold")
 UNITS_S = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 SCALAR = {"0": 0.0, "1": 1.0, "x": np.nan, "z": np.nan}
 
