@@ -1,7 +1,8 @@
 JESPER sequencer in d_cosim (Icarus): port order, bit order and phase timing check
 * run from the repository root after make rtl, as ngspice -b benches/blocks/sequencer_cosim.sp
 * cmp is 1 at the sense clocks of pulses 1 and 3, so the trim in force steps through
-* 1000, 0100, 0110 and ends at 0101, and every trim bit and dsel are told apart
+* 1000, 0100, 0110 and ends at 0101, and every trim bit and dsel are told apart. zero rises
+* 184 ns after each transfer starts and falls after m4_keep, as zero_sense on a 120 pF load
 
 * the analysis comes from the .tran card: a run command in .control would start it again,
 * and d_cosim then refuses the finished vvp and ngspice hangs
@@ -21,23 +22,32 @@ vfire fire   0 pwl(0 0
 + 3007.3n 0 3007.4n 1.8 3067.3n 1.8 3067.4n 0)
 vcmp  cmp    0 pwl(0 0 1100n 0 1100.1n 1.8 1600n 1.8 1600.1n 0
 + 2100n 0 2100.1n 1.8 2600n 1.8 2600.1n 0)
+vzero zero   0 pwl(0 0
++ 1364n 0 1364.1n 1.8 1424n 1.8 1424.1n 0
++ 1864n 0 1864.1n 1.8 1924n 1.8 1924.1n 0
++ 2364n 0 2364.1n 1.8 2424n 1.8 2424.1n 0
++ 2864n 0 2864.1n 1.8 2924n 1.8 2924.1n 0
++ 3364n 0 3364.1n 1.8 3424n 1.8 3424.1n 0)
 
 * bridges, with their own delays set because the defaults are 1 ns
-ain [clk rst_n en fire code2 code1 code0 cmp]
-+   [d_clk d_rst_n d_en d_fire d_code2 d_code1 d_code0 d_cmp] seq_adc
+ain [clk rst_n en fire code2 code1 code0 cmp zero]
++   [d_clk d_rst_n d_en d_fire d_code2 d_code1 d_code0 d_cmp d_zero] seq_adc
 .model seq_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
 
 * vectors map most significant bit first
-aseq [d_clk d_rst_n d_en d_fire d_code2 d_code1 d_code0 d_cmp]
+aseq [d_clk d_rst_n d_en d_fire d_code2 d_code1 d_code0 d_cmp d_zero]
 +    [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
-+     d_ref_en d_ref_hold d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0]
++     d_ref_en d_ref_hold d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0
++     d_period4 d_period3 d_period2 d_period1 d_period0]
 +    seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["build/sequencer.vvp"] delay=1e-10
 
 aout [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
-+     d_ref_en d_ref_hold d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0]
++     d_ref_en d_ref_hold d_ready d_calibrated d_trim3 d_trim2 d_trim1 d_trim0
++     d_period4 d_period3 d_period2 d_period1 d_period0]
 +    [m1 m1_rec dsel m2 m3_off m4_set m4_keep strobe
-+     ref_en ref_hold ready calibrated trim3 trim2 trim1 trim0] seq_dac
++     ref_en ref_hold ready calibrated trim3 trim2 trim1 trim0
++     period4 period3 period2 period1 period0] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1e-11 t_fall=1e-11
 
 .tran 0.05n 3.7u
@@ -70,6 +80,11 @@ aout [d_m1 d_m1_rec d_dsel d_m2 d_m3_off d_m4_set d_m4_keep d_strobe
 .meas tran dsel_end      find v(dsel) at=3.65u
 .meas tran refen_end     find v(ref_en) at=3.65u
 .meas tran dsel_reset    find v(dsel) at=40n
+.meas tran period4_end   find v(period4) at=3.65u
+.meas tran period3_end   find v(period3) at=3.65u
+.meas tran period2_end   find v(period2) at=3.65u
+.meas tran period1_end   find v(period1) at=3.65u
+.meas tran period0_end   find v(period0) at=3.65u
 
 .control
 set num_threads=1
