@@ -136,8 +136,8 @@ Bootstrap diode beside the island
 Cascode wells above the battery
    In the stress run ``cs2`` reached 4.75 V at ff_hot, 0.79 V above its deep n-well at vbat, a forward-biased junction that no netlist holds. The deep n-wells of M64 and M66 and their n-well rings are now tied to ``boot``, which rests near vbat - 0.6 V and rises with ``lout``, so it stays above ``cs1`` and ``cs2``. Its highest value, about 12.7 V, is within the 16 V that the wells stand against the substrate.
 
-Damping latch balanced in the idle run
-   The first idle run of the redrawn core read 173 uA from the battery. With ``p_on`` and ``done`` both low, the two NORs of the damping latch are equal, and the operating point balanced them with ``dq`` and ``dqb`` at 1.34 V, a state that a noiseless transient keeps. The idle bench now starts the latch set with ``.ic``, as the strobe of the last pulse leaves it, and reads 0.357 nA at tt. A whole-pulser bench that starts from an operating point with both inputs low meets the same state.
+Damping latch at mid-rail in the idle run
+   The first idle run of the redrawn core read 173 uA from the battery at the operating point. The damping switch M6 was held by a latch of two cross-coupled NORs, and with both inputs low (``p_on`` and ``done``) such a pair has a DC solution with both nodes at mid-rail, which a noiseless transient keeps. The latch was replaced by a combinational AOI of the comparator's decision (``done``), the strobe window (``window_b``) and M4's keep (``clr``), whose output ``dy`` has one level for every set of inputs. The idle bench no longer needs an initial condition, and reads 0.344 nA at tt.
 
 Runs stopped by the KLU solver at the ready edge
    The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760.25 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order. The post step now writes them sorted by their nodes, so that every build simulates the same netlist. The next CI run (on a2872d0) then stopped one mismatch sample of the fire bench at tt at the same instant. That deck ran through with ``ready`` unloaded, with the bridges' edges at 200 ps, with ``rshunt=1e12`` or with ngspice's own sparse solver in place of KLU, so the solver, and not the circuit, fails there on some element orders and device draws. The pulser's configuration now uses the sparse solver, which took about 10 % longer on that fire run (177 s, against 162 s with KLU on the same deck with 200 ps bridge edges, the two side by side).

@@ -575,8 +575,8 @@ foreach {p wp lp nfp n wn ln nfn dx} {
     pfet_at $p $wp $lp $nfp $xc($p) $r
     nfet_at $n $wn $ln $nfn $xc($p) $r
 }
-# the row runs on to the left under the damping latch
-row_rails [expr {$x0 - 24.0}] [expr {$xc(M44) + 5.4}] $r
+# the row runs on to the left under the damping request
+row_rails [expr {$x0 - 20.4}] [expr {$xc(M44) + 5.4}] $r
 
 set xin [expr {$xc(M30) - 1.14}]
 set xout [expr {$xc(M30) + 1.04}]
@@ -633,52 +633,87 @@ rect m2 [expr {$xg2 - 0.25}] [expr {$r - 0.2}] [expr {$xg2 + 0.25}] [expr {$r + 
 via2 [expr {$xg2 - 0.2}] [expr {$r + 0.3}] [expr {$xg2 + 0.2}] [expr {$r + 0.7}]
 rect m3 [expr {$xg2 - 0.2}] [expr {$r + 0.25}] [expr {$xg2 + 0.2}] [expr {$yr1 - 0.3}]
 
-# damping latch and its NOR, left of M2's driver. done sets dq and p_on
-# clears it, and gd holds M6 on while dq is set and p_on is low
+# damping request and its NOR, left of M2's driver. dy falls once done is up,
+# or once clr and window_b are both up, and gd holds M6 on while dy and p_on
+# are low
 set r $yr2
-set xl [expr {$x0 - 22.0}]
+set xl [expr {$x0 - 18.4}]
 foreach {p wp n wn dx} {
-    M76 1 M78 1 0.0
-    M77 1 M79 1 3.6
-    M72 1 M74 1 7.4
-    M73 1 M75 1 11.0
-    M80 4 M82 2 14.8
-    M81 4 M83 2 18.4
+    M72 2 M75 1 0.0
+    M73 2 M76 1 3.6
+    M74 2 M77 1 7.2
+    M80 4 M82 2 11.2
+    M81 4 M83 2 14.8
 } {
     set xc($p) [expr {$xl + $dx}]
     pfet_at $p $wp 0.5 1 $xc($p) $r
     nfet_at $n $wn 0.5 1 $xc($p) $r
 }
-lassign [nor2 M76 M77 M78 M79 $r] xa2 xb2 xj yj xq2
-set inner(dn2) [list m2 $xj $yj]
-lassign [nor2 M72 M73 M74 M75 $r] xa1 xb1 xj yj xq1
-set inner(dn1) [list m2 $xj $yj]
+
+# AOI, M72 over M73 and M74 in parallel, M76 over M77
+set xj [expr {$xc(M72) + 1.14}]
+set xz [expr {$xc(M72) + 2.34}]
+foreach d {M72 M75 M77} { to_rail $d $r }
+lassign [drains M72 [expr {$xj - 0.2}] [expr {$xj + 0.2}]] - jy1
+lassign [band M73 0 1 [expr {$xj - 0.2}] [right_of M74]] - - - jy2
+band M74 0 1
+rect m2 [expr {$xj - 0.2}] $jy1 [expr {$xj + 0.2}] $jy2
+set inner(dn1) [list m2 $xj [expr {($jy1 + $jy2) / 2.0}]]
+foreach d {M73 M74} { drains $d [expr {$xz - 0.2}] [right_of M74] }
+foreach d {M75 M76} { drains $d [left_of M75] [right_of M76] }
+link $xz $r
+set inner(dy) [list m2 $xz $r]
+set xk [expr {$xc(M73) + 1.8}]
+lassign [band M76 0 -1 "" [expr {$xk + 0.2}]] - ky1
+lassign [drains M77 [expr {$xk - 0.2}] [expr {$xk + 0.2}]] - - - ky2
+rect m2 [expr {$xk - 0.2}] $ky1 [expr {$xk + 0.2}] $ky2
+set inner(dn2) [list m2 $xk [expr {($ky1 + $ky2) / 2.0}]]
+set xdone [expr {$xc(M72) - 1.14}]
+set xclr [expr {$xc(M73) + 1.14}]
+set xwindow [expr {$xc(M74) + 1.14}]
+plate $r [expr {$xdone - 0.35}] [expr {$xdone + 0.35}] M72 M75
+plate $r [expr {$xclr - 0.35}] [expr {$xclr + 0.35}] M73 M76
+plate $r [expr {$xwindow - 0.35}] [expr {$xwindow + 0.35}] M74 M77
+
 lassign [nor2 M80 M81 M82 M83 $r] xa3 xb3 xj yj xq3
 set inner(dn3) [list m2 $xj $yj]
-set inner(dqb) [list m2 $xq2 $r]
-set inner(dq) [list m2 $xq1 $r]
 set inner(gd) [list m2 $xq3 $r]
 
-# done and p_on come in over the PMOS on metal3, p_on from its pin in M1's row
+# done, window_b and p_on come in over the PMOS on metal3, p_on from its pin in M1's row
 set yd [expr {$r + 11.5}]
 set ypon [expr {$r + 12.5}]
-rect m3 [expr {$xl - 2.0}] [expr {$yd - 0.2}] [expr {$xa2 + 0.2}] [expr {$yd + 0.2}]
-rect m3 [expr {$xa2 - 0.2}] [expr {$r + 0.5}] [expr {$xa2 + 0.2}] [expr {$yd + 0.2}]
-set pins(done) [list m3 [expr {$xl - 2.0}] [expr {$yd - 0.2}] [expr {$xl - 1.4}] [expr {$yd + 0.2}]]
+foreach {net x y} [list done $xdone $yd window_b $xwindow $ypon] {
+    rect m3 [expr {$xl - 2.0}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$r + 0.5}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    set pins($net) [list m3 [expr {$xl - 2.0}] [expr {$y - 0.2}] [expr {$xl - 1.4}] [expr {$y + 0.2}]]
+}
 via2 [expr {$x0 - 0.5}] [expr {$yr1 - 0.2}] [expr {$x0 - 0.1}] [expr {$yr1 + 0.2}]
 rect m3 [expr {$x0 - 0.5}] [expr {$ypon - 0.2}] [expr {$x0 - 0.1}] [expr {$yr1 + 0.2}]
-rect m3 [expr {$xa1 - 0.2}] [expr {$ypon - 0.2}] [expr {$x0 - 0.1}] [expr {$ypon + 0.2}]
-foreach x [list $xa1 $xa3] { rect m3 [expr {$x - 0.2}] [expr {$r + 0.5}] [expr {$x + 0.2}] [expr {$ypon + 0.2}] }
-foreach x [list $xa2 $xa1 $xa3] { gate_in3 $x [expr {$r + 0.5}] }
+rect m3 [expr {$xa3 - 0.2}] [expr {$ypon - 0.2}] [expr {$x0 - 0.1}] [expr {$ypon + 0.2}]
+rect m3 [expr {$xa3 - 0.2}] [expr {$r + 0.5}] [expr {$xa3 + 0.2}] [expr {$ypon + 0.2}]
+foreach x [list $xdone $xclr $xwindow $xa3] { gate_in3 $x [expr {$r + 0.5}] }
 
-# dq back to the first NOR in the gap, dqb to the other two under the NMOS
-via2 [expr {$xq1 - 0.2}] [expr {$r - 0.7}] [expr {$xq1 + 0.2}] [expr {$r - 0.3}]
-rect m3 [expr {$xb2 - 0.2}] [expr {$r - 0.7}] [expr {$xq1 + 0.2}] [expr {$r - 0.3}]
-via2 [expr {$xq2 - 0.2}] [expr {$r - 1.2}] [expr {$xq2 + 0.2}] [expr {$r - 0.8}]
-rect m3 [expr {$xq2 - 0.2}] [expr {$r - 4.2}] [expr {$xq2 + 0.2}] [expr {$r - 0.8}]
-rect m3 [expr {$xq2 - 0.2}] [expr {$r - 4.2}] [expr {$xb3 + 0.2}] [expr {$r - 3.8}]
-foreach x [list $xb1 $xb3] { rect m3 [expr {$x - 0.2}] [expr {$r - 4.2}] [expr {$x + 0.2}] [expr {$r - 0.5}] }
-foreach x [list $xb2 $xb1 $xb3] { gate_in3 $x [expr {$r - 0.5}] }
+# clr leaves its pin at the right on metal2, passes under the set line on
+# metal1, crosses over the top of the cell on metal3 and comes down on metal4
+# across the other inputs
+set yclr 37.7
+set xclrv 98.6
+via1 [expr {$xclrv - 0.2}] 28.47 [expr {$xclrv + 0.2}] 28.73
+rect m1 [expr {$xclrv - 0.2}] 28.44 [expr {$xclrv + 0.2}] 30.76
+via1 [expr {$xclrv - 0.2}] 30.47 [expr {$xclrv + 0.2}] 30.73
+rect m2 [expr {$xclrv - 0.2}] 30.44 [expr {$xclrv + 0.2}] $yclr
+via2 [expr {$xclrv - 0.2}] [expr {$yclr - 0.2}] [expr {$xclrv + 0.2}] [expr {$yclr + 0.2}]
+rect m3 [expr {$xclr - 0.2}] [expr {$yclr - 0.2}] [expr {$xclrv + 0.2}] [expr {$yclr + 0.2}]
+via3 [expr {$xclr - 0.2}] [expr {$yclr - 0.2}] [expr {$xclr + 0.2}] [expr {$yclr + 0.2}]
+rect m4 [expr {$xclr - 0.2}] [expr {$r + 0.5}] [expr {$xclr + 0.2}] $yclr
+via3 [expr {$xclr - 0.2}] [expr {$r + 0.3}] [expr {$xclr + 0.2}] [expr {$r + 0.7}]
+
+# dy under the NMOS to the NOR
+via2 [expr {$xz - 0.2}] [expr {$r - 1.2}] [expr {$xz + 0.2}] [expr {$r - 0.8}]
+rect m3 [expr {$xz - 0.2}] [expr {$r - 4.2}] [expr {$xz + 0.2}] [expr {$r - 0.8}]
+rect m3 [expr {$xz - 0.2}] [expr {$r - 4.2}] [expr {$xb3 + 0.2}] [expr {$r - 3.8}]
+rect m3 [expr {$xb3 - 0.2}] [expr {$r - 4.2}] [expr {$xb3 + 0.2}] [expr {$r - 0.5}]
+gate_in3 $xb3 [expr {$r - 0.5}]
 
 # gd over the row on metal4, then up beside the channel
 up4 $xq3 [expr {$r + 1.0}]
@@ -947,7 +982,7 @@ rect m4 99.5 -78.8 102.5 14.8
 
 # in the schematic's order, the supply pins are their whole spines
 foreach net {lin lout tx vbat vss} { set pins($net) [concat m4 $spines($net)] }
-foreach net {p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done} {
+foreach net {p_on n_on lo_off set clr lin lout tx vbat vss m1_gate zero_b done window_b} {
     lassign $pins($net) layer x1 y1 x2 y2
     at $x1 $y1 $x2 $y2
     label $net c $layer

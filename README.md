@@ -78,7 +78,7 @@ A fire run simulates 3.6 us and took about 105 s of one core at ss_cold on the e
 
 ## Switch core layout
 
-The switch core is drawn by one Magic script, `cells/switch_core/switch_core.tcl`, from the kit's device generators placed at fixed coordinates, with every strap, via, well, tie and guard ring drawn by the script. M1 sits in an n-well at vbat inside an n+ ring to vbat and a p+ ring to vss. M2, M3 and M5 sit in the substrate inside a p+ ring to vss and an n-well collector ring to vbat, with M6 beside M2 in the same ring. M4 and the floating NMOS share an isolated p-well at `lout` on deep n-well, ringed by the deep n-well and a p+ ring to vss. The floating PMOS and the bootstrap diode sit in the boot well, an n-well at `boot` with an n+ tap ring all round, placed at the top right of the cell, about 39 um from the island and 24 um from M5. It has its own p+ ring to vss and n-well collector ring to vbat, which also enclose the set and clear pull-downs. Each cascode device of those pull-downs has an isolated p-well at its source on a deep n-well of its own at `boot`. The drivers sit in three rows beside the gates that they drive, with the damping latch at the left of M2's row, and the ten MIM units of the bootstrap capacitor lie below, over no device. The cell is 41,364 um². Each power strap is under 0.1 ohm, with the estimate in `doc/design_notes.rst`.
+The switch core is drawn by one Magic script, `cells/switch_core/switch_core.tcl`, from the kit's device generators placed at fixed coordinates, with every strap, via, well, tie and guard ring drawn by the script. M1 sits in an n-well at vbat inside an n+ ring to vbat and a p+ ring to vss. M2, M3 and M5 sit in the substrate inside a p+ ring to vss and an n-well collector ring to vbat, with M6 beside M2 in the same ring. M4 and the floating NMOS share an isolated p-well at `lout` on deep n-well, ringed by the deep n-well and a p+ ring to vss. The floating PMOS and the bootstrap diode sit in the boot well, an n-well at `boot` with an n+ tap ring all round, placed at the top right of the cell, about 39 um from the island and 24 um from M5. It has its own p+ ring to vss and n-well collector ring to vbat, which also enclose the set and clear pull-downs. Each cascode device of those pull-downs has an isolated p-well at its source on a deep n-well of its own at `boot`. The drivers sit in three rows beside the gates that they drive, with the damping logic of M6 at the left of M2's row, and the ten MIM units of the bootstrap capacitor lie below, over no device. The cell is 40,708 um². Each power strap is under 0.1 ohm, with the estimate in `doc/design_notes.rst`.
 
 `signoff/switch_core.toml` (kind analog) runs DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the core's own rows and its planted layout fault. It simulates the project's extraction (`make extract`), which groups each transistor's fingers as the schematic does and keeps the bootstrap diode's `rs_int=0`. Magic alone writes about 700 devices, or fingers with a multiplier that the kit's models bin wrongly.
 
