@@ -30,7 +30,7 @@ C {lab_pin.sym} 440 -630 0 1 {name=l9 sig_type=std_logic lab=lout}
 C {lab_pin.sym} 400 -600 0 0 {name=l10 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 440 -570 0 1 {name=l11 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 440 -600 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {gate on vbat, so sense stays below the battery, about 300 ohm near zero} 530 -610 0 0 0.2 0.2 {}
+T {gate on vbat keeps sense below the battery, 300 ohm at zero} 530 -610 0 0 0.2 0.2 {}
 T {bias} 800 -690 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 -600 0 0 {name=M4 L=3 W=1.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 -630 0 1 {name=l13 sig_type=std_logic lab=vbat}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1280 560 0 1 {name=l52 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1240 590 0 0 {name=l53 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1280 620 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 590 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {wide, near weak inversion, its vgs rises at ss_cold and falls at ff_hot} 1370 580 0 0 0.2 0.2 {}
+T {wide, vgs up at ss_cold and down at ff_hot} 1370 580 0 0 0.2 0.2 {}
 T {replica} 1640 -690 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 -600 0 0 {name=M11 L=3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1700 -630 0 1 {name=l56 sig_type=std_logic lab=vbat}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 3800 390 0 1 {name=l190 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 3760 420 0 0 {name=l191 sig_type=std_logic lab=armed_b}
 C {lab_pin.sym} 3800 450 0 1 {name=l192 sig_type=std_logic lab=armed}
 C {lab_pin.sym} 3800 420 0 1 {name=l193 sig_type=std_logic lab=vbat}
-T {drives M8, M45 and M50} 3890 410 0 0 0.2 0.2 {}
+T {drives M8 and both latches} 3890 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 590 0 0 {name=M43 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3800 560 0 1 {name=l194 sig_type=std_logic lab=armed}
 C {lab_pin.sym} 3760 590 0 0 {name=l195 sig_type=std_logic lab=armed_b}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 4220 220 0 1 {name=l218 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 4180 250 0 0 {name=l219 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 4220 280 0 1 {name=l220 sig_type=std_logic lab=out_head}
 C {lab_pin.sym} 4220 250 0 1 {name=l221 sig_type=std_logic lab=vbat}
-T {holds zero_b high while armed} 4310 240 0 0 0.2 0.2 {}
+T {holds zero_b high until the event} 4310 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 420 0 0 {name=M50 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4220 390 0 1 {name=l222 sig_type=std_logic lab=out_head}
 C {lab_pin.sym} 4180 420 0 0 {name=l223 sig_type=std_logic lab=armed}
