@@ -139,5 +139,20 @@ Cascode wells above the battery
 Damping latch at mid-rail in the idle run
    The first idle run of the redrawn core read 173 uA from the battery at the operating point. The damping switch M6 was held by a latch of two cross-coupled NORs, and with both inputs low (``p_on`` and ``done``) such a pair has a DC solution with both nodes at mid-rail, which a noiseless transient keeps. The latch was replaced by a combinational AOI of the comparator's decision (``done``), the strobe window (``window_b``) and M4's keep (``clr``), whose output ``dy`` has one level for every set of inputs. The idle bench no longer needs an initial condition, and reads 0.344 nA at tt.
 
+Zero sense too slow with a differential pair
+   The first ``zero_sense`` compared the cascode's source with a reference through a PMOS differential pair with a mirror load and a second stage, and took 2.6 to 2.9 ns from the threshold to ``zero_b``, because the first stage had to swing up from ground on a 16 uA tail. At 0.21 V/ns that alone moves M3's turn-on by 0.6 V. A common-gate stage with its source on the cascode's source runs in weak inversion near the threshold, so its current grows exponentially as ``lout`` falls with no tail to limit it, and it decides in about 1.1 ns at every corner and slope. A cascode on that stage's drain, tried next, made it slower again (1.3 to 1.6 ns), because the drain had to fall 0.7 V before the cascode conducted, and was removed.
+
+Zero sense threshold and its spread
+   The first threshold spread by ±14 % over the corners, because the replica's current flowed into the divider tap and the 1 um divider switches (about 2.5 kohm) shifted the ratio. The switches are now 4 um, and the threshold network mixes a share of the battery with an NMOS diode voltage that moves the other way over the corners, which gives 0.544 to 0.577 V. The first mismatch run gave a sigma of 22.6 mV from a single 1/0.5 replica, 11 um² resistors and 1/1 PMOS mirrors. Four separately drawn replica units, 1.5/3 PMOS units and larger resistors bring it to 6.7 mV over ten samples at tt.
+
+Zero sense armed by its own power-up
+   ``zero_sense`` is powered only from M4's keep, two clocks before the transfer, and its replica capacitor must reach its working point before the arming is released. Three precharge sources failed: from the battery the reference took about 100 ns to settle, from the bias gate it sat below the working point at ss_cold and crept up for 200 ns, and from a stacked diode it came up after the hold had ended, so the cell armed itself at power-up at every corner, which would turn M3 on in the middle of a transfer. The precharge is now resistor-limited and runs only during a reset hold of 13 to 24 ns (an RC after ``en``), with the reference clamped to the diode node, and the bench counts no false arming at any corner or mismatch sample. While ``en`` is low every branch is switched off and the replica's gate is pulled low, which also removed an 18.7 uA path through the replica into the divider and a floating mirror gate that kept 2 nA flowing for hundreds of nanoseconds.
+
+Crossing output beyond the logic rails
+   Fast edges inside the ``cross`` output stage coupled through its gate-drain capacitance and took ``cross`` 44 mV below ground and 55 mV above vdd, into the standard-cell buffer behind it. A weak, slow first inverter with a 3 by 3 um MIM capacitor on its output and a small output inverter keep it within -12 and +7 mV at tt and -23 and +12 mV at ss_cold.
+
+Recycle length moving after the decision
+   In the first sequencer with the crossing, the recycle length was decoded from the trim in force, and the decision edge changes that trim before the pulse ends, so the end of the pulse moved with the decision. The sequencer now stores the whole clocks of recycle when the pulse starts. A run of the testbench with that store removed gave 110,790 failures. A stored transfer end from the previous pulse could also match the sense or last clock during the next pulse's charge. The clock count now restarts at the end of the transfer, with a flag for the clocks after it.
+
 Runs stopped by the KLU solver at the ready edge
    The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760.25 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order. The post step now writes them sorted by their nodes, so that every build simulates the same netlist. The next CI run (on a2872d0) then stopped one mismatch sample of the fire bench at tt at the same instant. That deck ran through with ``ready`` unloaded, with the bridges' edges at 200 ps, with ``rshunt=1e12`` or with ngspice's own sparse solver in place of KLU, so the solver, and not the circuit, fails there on some element orders and device draws. The pulser's configuration now uses the sparse solver, which took about 10 % longer on that fire run (177 s, against 162 s with KLU on the same deck with 200 ps bridge edges, the two side by side).

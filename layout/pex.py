@@ -40,7 +40,7 @@ def schematic_ports(text, name):
 
 
 def schematic_fets(text):
-    """{(model, l, sorted source and drain, gate, body): [(name, w, nf, m)]} of the transistors in a schematic netlist."""
+    """{(model, l, sorted source and drain, gate, body): [(name, w, nf, m, drain)]} of the transistors in a schematic netlist."""
     found = {}
     for line in _logical_lines(text):
         if not line or line[0] not in "Xx":
@@ -56,7 +56,7 @@ def schematic_fets(text):
         except (KeyError, ExtractionError):
             raise ExtractionError(f"the schematic's {words[0]} has no plain W, L, nf and m") from None
         d, g, s, b = (node.lower() for node in words[1:5])
-        found.setdefault((words[at], l, tuple(sorted((d, s))), g, b), []).append((words[0], w, int(nf), int(m)))
+        found.setdefault((words[at], l, tuple(sorted((d, s))), g, b), []).append((words[0], w, int(nf), int(m), d))
     return found
 
 
@@ -122,14 +122,14 @@ def _key(nodes, model, values):
 # areas are kept, and the drain and source squares are those of the generator's
 # 0.29 um stripes, as the schematic gives them.
 def _regrouped(nodes, model, values, fingers, fets):
-    """A merged transistor as the schematic groups its fingers: (values, m)."""
+    """A merged transistor as the schematic groups its fingers: (values, m, the schematic's drain)."""
     d, g, s, b = (node.lower() for node in nodes)
     key = (model, _number(values["l"]), tuple(sorted((d, s))), g, b)
     if key not in fets:
         raise ExtractionError(f"no {model} on {' '.join(nodes)} with l={values['l']} in the schematic; are its nets labelled?")
     if len(fets[key]) > 1:
         raise ExtractionError(f"the schematic has parallel transistors on {' '.join(nodes)}: {', '.join(one[0] for one in fets[key])}")
-    (name, w, nf, m), = fets[key]
+    (name, w, nf, m, drain), = fets[key]
     finger = _number(values["w"])
     if not math.isclose(finger, w / nf, rel_tol=1e-6) or fingers != nf * m:
         raise ExtractionError(f"{name} is W={w:g} nf={nf} m={m} in the schematic, and {fingers} fingers of {finger:g} um in the layout")
@@ -140,7 +140,7 @@ def _regrouped(nodes, model, values, fingers, fets):
     grouped = OrderedDict([("w", _format(w)), ("l", _format(key[1])), ("nf", str(nf))])
     grouped.update(values)
     grouped["nrd"] = grouped["nrs"] = _format(STRIPE / w)
-    return grouped, m
+    return grouped, m, drain
 
 
 def convert(text, ports, name, fets=None):
@@ -191,11 +191,18 @@ def convert(text, ports, name, fets=None):
     if not devices:
         raise ExtractionError("Magic's netlist holds no device")
 
+    # Magic names either diffusion the drain, and the stress measurement holds a drain-extended
+    # device's drain and source to different ratings, so each transistor takes the schematic's way round
     if fets is not None:
         for entry in devices.values():
             nodes, model, values, times = entry
             if "fet_" in model:
-                entry[2], entry[3] = _regrouped(nodes, model, values, times, fets)
+                entry[2], entry[3], drain = _regrouped(nodes, model, values, times, fets)
+                if nodes[0].lower() != drain:
+                    entry[0] = [nodes[2], nodes[1], nodes[0], nodes[3]]
+                    for first, second in (("ad", "as"), ("pd", "ps")):
+                        if first in entry[2] and second in entry[2]:
+                            entry[2][first], entry[2][second] = entry[2][second], entry[2][first]
 
     out = [f"* {name}, extracted by Magic from its layout, capacitance only.",
            "* One line a device, its fingers grouped as in the schematic; the bootstrap diode has rs_int=0 as there.",

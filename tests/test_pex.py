@@ -123,8 +123,24 @@ def test_fingers_grouped_as_in_the_schematic():
     big, small = lines_of(grouped(), "pfet")
     # 250 fingers of 10 um as 5 instances of 50, areas for one instance, 0.29 um stripes
     assert big.endswith("w=500 l=0.5 nf=50 ad=72.5 pd=514.5 as=72.5 ps=514.5 nrd=0.00058 nrs=0.00058 m=5")
-    # drain and source the other way round in the layout; a single finger keeps its areas
+    # drain and source the other way round in the layout take the schematic's order; a single
+    # finger keeps its areas
+    assert small.startswith("X1 b g vdd vdd ")
     assert small.endswith("w=1 l=1 nf=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29")
+
+
+def test_drain_and_source_follow_the_schematic():
+    # unequal areas show that each goes with its own diffusion when the two are swapped
+    magic = GROUPED_MAGIC.replace("X1 vdd g b vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58",
+                                  "X1 vdd g b vdd sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=3.16 as=0.29 ps=2.58")
+    _, small = lines_of(grouped(magic), "pfet")
+    assert small.startswith("X1 b g vdd vdd ")
+    assert "ad=0.29 pd=2.58 as=0.58 ps=3.16" in small
+    # the way the schematic has it already is left alone
+    schematic = GROUPED_SCHEMATIC.replace("XM2 b g vdd vdd", "XM2 vdd g b vdd")
+    _, small = lines_of(grouped(magic, schematic), "pfet")
+    assert small.startswith("X1 vdd g b vdd ")
+    assert "ad=0.58 pd=3.16 as=0.29 ps=2.58" in small
 
 
 @pytest.mark.parametrize("schematic, message", [
