@@ -63,6 +63,12 @@ DIODE_11V0 = (Rating("c", "a", 11.0, True, "Diodes gives 5.0 V for the family, 1
 
 MIM = (Rating("c0", "c1", 5.0, False, "MiM Capacitor, |Vc0 - Vc1|"),)
 
+HIGH_PO = (
+    Rating("r0", "r1", 5.0, False, "P+ poly precision resistors, |Vr0 - Vr1|"),
+    Rating("r0", "sub", 5.0, False, "P+ poly precision resistors, not stated, held to |Vr0 - Vr1|"),
+    Rating("r1", "sub", 5.0, False, "P+ poly precision resistors, not stated, held to |Vr0 - Vr1|"),
+)
+
 XHIGH_PO = (
     Rating("r0", "r1", 5.0, False, "P- poly precision resistors, |Vr0 - Vr1|"),
     Rating("r0", "sub", 5.0, False, "P- poly precision resistors, not stated, held to |Vr0 - Vr1|"),
@@ -123,6 +129,7 @@ RATINGS = {
     "cap_mim_m3_1": MIM,
     "cap_mim_m3_2": MIM,
     "res_xhigh_po": XHIGH_PO,
+    "res_high_po": HIGH_PO,
     "nwell_substrate": NWELL_SUBSTRATE,
     "deep_nwell_substrate": DEEP_NWELL_SUBSTRATE,
     "pwell_deep_nwell": PWELL_DEEP_NWELL,
@@ -136,14 +143,14 @@ def terminals(kind):
         return ("a", "c")
     if kind.startswith("cap_mim_m3_"):
         return ("c0", "c1")
-    if kind.startswith("res_xhigh_po"):
+    if kind.startswith(("res_xhigh_po", "res_high_po")):
         return ("r0", "r1", "sub")
     raise MeasurementError(f"no terminal list for kit device {KIT_PREFIX}{kind}")
 
 
 def ratings(kind):
-    # res_xhigh_po_0p35 and its fixed-width siblings share the generic resistor's figures
-    family = "res_xhigh_po" if kind.startswith("res_xhigh_po") else kind
+    # res_high_po_0p35 and its fixed-width siblings share the generic resistor's figures
+    family = next((name for name in ("res_xhigh_po", "res_high_po") if kind.startswith(name)), kind)
     if family not in RATINGS:
         raise MeasurementError(f"no kit rating for device {KIT_PREFIX}{kind}")
     return RATINGS[family]

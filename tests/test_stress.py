@@ -215,3 +215,13 @@ def test_well_net_missing_fails(tmp_path):
     lines = [line.replace("boot", "top_plate") for line in CORE]
     with pytest.raises(MeasurementError, match="no net boot"):
         _devices(tmp_path, lines)
+
+
+@pytest.mark.parametrize("kind", ["res_high_po", "res_high_po_0p69", "res_xhigh_po"])
+@pytest.mark.parametrize("across, over", [(4.8, False), (5.3, True), (-5.3, True)])
+def test_poly_resistor_across(tmp_path, kind, across, over):
+    devices = _devices(tmp_path, ["xm1 a a a a sky130_fd_pr__nfet_g5v0d10v5", f"xr1 a b 0 sky130_fd_pr__{kind}"])
+    waves = {"a": np.array([0.0, across]), "b": np.zeros(2), "0": np.zeros(2)}
+    figures = stress.summarise(devices, lambda name: waves.get(name, np.zeros(2)))[0]
+    # r0 at the voltage against both r1 and the substrate, so one device either way
+    assert figures["over_rating"] == int(over)

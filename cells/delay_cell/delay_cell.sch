@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vbat}
 T {bias diode, the unit of M3 and M7} 110 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -430 0 0 {name=R1 W=0.35 L=100 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -430 0 0 {name=R1 W=0.35 L=740 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -460 0 1 {name=l5 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 0 -400 0 1 {name=l6 sig_type=std_logic lab=bias_foot}
 C {lab_pin.sym} -20 -430 0 0 {name=l7 sig_type=std_logic lab=vss}

@@ -10,52 +10,52 @@ C {opin.sym} -400 -540 0 0 {name=p3 lab=vref}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=vbat}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=vss}
 T {divider} -40 -690 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -600 0 0 {name=R1 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=R1 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -630 0 1 {name=l1 sig_type=std_logic lab=vbat}
 C {lab_pin.sym} 0 -570 0 1 {name=l2 sig_type=std_logic lab=tap}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {top segment, tap below it} 110 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -430 0 0 {name=R2 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -430 0 0 {name=R2 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -460 0 1 {name=l4 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 0 -400 0 1 {name=l5 sig_type=std_logic lab=string2}
 C {lab_pin.sym} -20 -430 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 110 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -260 0 0 {name=R3 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -260 0 0 {name=R3 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -290 0 1 {name=l7 sig_type=std_logic lab=string2}
 C {lab_pin.sym} 0 -230 0 1 {name=l8 sig_type=std_logic lab=string3}
 C {lab_pin.sym} -20 -260 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 110 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -90 0 0 {name=R4 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -90 0 0 {name=R4 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -120 0 1 {name=l10 sig_type=std_logic lab=string3}
 C {lab_pin.sym} 0 -60 0 1 {name=l11 sig_type=std_logic lab=string4}
 C {lab_pin.sym} -20 -90 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 110 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 80 0 0 {name=R5 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=R5 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 50 0 1 {name=l13 sig_type=std_logic lab=string4}
 C {lab_pin.sym} 0 110 0 1 {name=l14 sig_type=std_logic lab=string5}
 C {lab_pin.sym} -20 80 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 110 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 420 -600 0 0 {name=R6 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -600 0 0 {name=R6 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -630 0 1 {name=l16 sig_type=std_logic lab=string5}
 C {lab_pin.sym} 420 -570 0 1 {name=l17 sig_type=std_logic lab=string6}
 C {lab_pin.sym} 400 -600 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 530 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 420 -430 0 0 {name=R7 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -430 0 0 {name=R7 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -460 0 1 {name=l19 sig_type=std_logic lab=string6}
 C {lab_pin.sym} 420 -400 0 1 {name=l20 sig_type=std_logic lab=string7}
 C {lab_pin.sym} 400 -430 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 530 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 420 -260 0 0 {name=R8 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -260 0 0 {name=R8 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -290 0 1 {name=l22 sig_type=std_logic lab=string7}
 C {lab_pin.sym} 420 -230 0 1 {name=l23 sig_type=std_logic lab=string8}
 C {lab_pin.sym} 400 -260 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 530 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 420 -90 0 0 {name=R9 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -90 0 0 {name=R9 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -120 0 1 {name=l25 sig_type=std_logic lab=string8}
 C {lab_pin.sym} 420 -60 0 1 {name=l26 sig_type=std_logic lab=string9}
 C {lab_pin.sym} 400 -90 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {one of ten equal segments} 530 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 420 80 0 0 {name=R10 W=1.41 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 80 0 0 {name=R10 W=1.41 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 50 0 1 {name=l28 sig_type=std_logic lab=string9}
 C {lab_pin.sym} 420 110 0 1 {name=l29 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 400 80 0 0 {name=l30 sig_type=std_logic lab=vss}

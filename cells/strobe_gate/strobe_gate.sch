@@ -20,7 +20,7 @@ C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=off_b}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=m1_gate}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 720 0 0 0 {name=R1 W=0.69 L=44 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R1 W=0.69 L=294 mult=1}
 C {lab_pin.sym} 720 -30 0 1 {name=l9 sig_type=std_logic lab=off_b}
 C {lab_pin.sym} 720 30 0 1 {name=l10 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 700 0 0 0 {name=l11 sig_type=std_logic lab=vss}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 820 -600 0 0 {name=l14 sig_type=std_logic lab=bias_gate}
 C {lab_pin.sym} 860 -570 0 1 {name=l15 sig_type=std_logic lab=bias_gate}
 C {lab_pin.sym} 860 -600 0 1 {name=l16 sig_type=std_logic lab=vbat}
 T {four units of the mirrors, 4.8 uA at tt} 950 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 840 -430 0 0 {name=R1 W=0.35 L=60 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 -430 0 0 {name=R1 W=0.35 L=444 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 -460 0 1 {name=l17 sig_type=std_logic lab=bias_gate}
 C {lab_pin.sym} 840 -400 0 1 {name=l18 sig_type=std_logic lab=bias_bottom}
 C {lab_pin.sym} 820 -430 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -62,22 +62,22 @@ C {lab_pin.sym} 1240 -600 0 0 {name=l29 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1280 -570 0 1 {name=l30 sig_type=std_logic lab=divider_top}
 C {lab_pin.sym} 1280 -600 0 1 {name=l31 sig_type=std_logic lab=vbat}
 T {network off while en is low} 1370 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1260 -430 0 0 {name=R2 W=0.69 L=289 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 -430 0 0 {name=R2 W=0.69 L=1935 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 -460 0 1 {name=l32 sig_type=std_logic lab=divider_top}
 C {lab_pin.sym} 1260 -400 0 1 {name=l33 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1240 -430 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {battery share of ref} 1370 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1260 -260 0 0 {name=R3 W=0.69 L=37 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 -260 0 0 {name=R3 W=0.69 L=247 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 -290 0 1 {name=l35 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1260 -230 0 1 {name=l36 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1240 -260 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {diode share, cancels the spread of vbat over the corners} 1370 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1260 -90 0 0 {name=R4 W=0.69 L=34 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 -90 0 0 {name=R4 W=0.69 L=227 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 -120 0 1 {name=l38 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1260 -60 0 1 {name=l39 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1240 -90 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {lower leg once armed, ref near 0.65 V} 1370 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1260 80 0 0 {name=R5 W=0.69 L=32 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 80 0 0 {name=R5 W=0.69 L=213 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 50 0 1 {name=l41 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 1260 110 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 80 0 0 {name=l43 sig_type=std_logic lab=vss}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 2080 -430 0 0 {name=l87 sig_type=std_logic lab=release}
 C {lab_pin.sym} 2120 -400 0 1 {name=l88 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 2120 -430 0 1 {name=l89 sig_type=std_logic lab=vbat}
 T {and only until release} 2210 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2100 -260 0 0 {name=R6 W=0.35 L=14 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -260 0 0 {name=R6 W=0.35 L=103 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -290 0 1 {name=l90 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 2100 -230 0 1 {name=l91 sig_type=std_logic lab=cg_gate}
 C {lab_pin.sym} 2080 -260 0 0 {name=l92 sig_type=std_logic lab=vss}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 2960 -60 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2960 -90 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {minimum} 3050 -100 0 0 0.2 0.2 {}
 T {release} 3320 -690 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3360 -600 0 0 {name=R7 W=0.35 L=40 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3360 -600 0 0 {name=R7 W=0.35 L=295 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3360 -630 0 1 {name=l141 sig_type=std_logic lab=en}
 C {lab_pin.sym} 3360 -570 0 1 {name=l142 sig_type=std_logic lab=release_rc}
 C {lab_pin.sym} 3340 -600 0 0 {name=l143 sig_type=std_logic lab=vss}
