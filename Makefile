@@ -2,7 +2,6 @@ CELLS := switch_core level_up comparator delay_cell reference strobe_gate zero_s
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIG := signoff/jesper.toml
-CONFIGS := signoff/switch_core.toml $(CONFIG)
 CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -46,9 +45,15 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and a failed one fails the target
+# every configuration runs, and a failed one fails the target. The core's configuration runs beside
+# the pulser's, whose simulations take most of the time, and its report follows the pulser's
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; \
+	signoff run signoff/switch_core.toml > build/switch_core.signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/switch_core.signoff.log; exit $$status
 
 pulse: deps all
 	signoff sim $(CONFIG) fire --corner $(CORNER) --samples 0
