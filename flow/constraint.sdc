@@ -15,8 +15,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 $outputs
 
 # comparator decision
-# it is clocked from strobe, so it changes at least 1 ns after an edge and has settled half a clock later
-set_input_delay -clock clk -max 10 [get_ports cmp]
+# it is clocked from strobe, so it changes at least 1 ns after an edge, and it is taken on the
+# falling edge half a clock after the sense clock, at least 5 ns after the comparator resolves
+set_input_delay -clock clk -clock_fall -max 5 [get_ports cmp]
 set_input_delay -clock clk -min 1 [get_ports cmp]
 
 # level shifters at the macro's edge

@@ -78,6 +78,7 @@ module sequencer #(
     // rising-edge logic uses it. Both samples count only while M2 is on.
     logic transfer;         // transfer in progress (M2 on)
     logic zero_fall, zero_rise;
+    logic cmp_fall;         // comparator's answer on the falling edge
     always_ff @(negedge clk or negedge arst_n)
         if (!arst_n) zero_fall <= 1'b0;
         else         zero_fall <= zero & transfer;
@@ -178,9 +179,10 @@ module sequencer #(
                 half_n     = zero_fall ? {4'(cnt - k5), ~zero_rise} : 5'd0;
             end
 
-            if (after && cnt == sense && !done) begin
-                // bit decided at the edge that ends the sense clock
-                if (cmp) trim_n = trim_q & ~(4'b1000 >> step);
+            if (after && cnt == sense + 5'd1 && !done) begin
+                // bit decided at the edge after the sense clock, from the comparator's answer
+                // taken on the falling edge between them
+                if (cmp_fall) trim_n = trim_q & ~(4'b1000 >> step);
                 step_n = step + 3'd1;
             end
             if (after && cnt == last) begin
@@ -236,7 +238,7 @@ module sequencer #(
     end
 
     // registers
-    logic m1_rec_q, m1_rec_half;
+    logic m1_rec_q, m1_rec_half, strobe_q, strobe_half;
     always_ff @(posedge clk or negedge arst_n)
         if (!arst_n) begin
             act      <= 1'b0;
@@ -259,7 +261,7 @@ module sequencer #(
             m3_off   <= 1'b0;
             m4_set   <= 1'b0;
             m4_keep  <= 1'b0;
-            strobe   <= 1'b0;
+            strobe_q <= 1'b0;
         end else begin
             act      <= act_n;
             wcnt     <= wcnt_n;
@@ -281,7 +283,7 @@ module sequencer #(
             m3_off   <= m3_off_d;
             m4_set   <= m4_set_d;
             m4_keep  <= m4_keep_d;
-            strobe   <= strobe_d;
+            strobe_q <= strobe_d;
         end
 
     // half a clock more recycle while trim bit 1 is clear, taken on the falling edge so
@@ -290,7 +292,20 @@ module sequencer #(
         if (!arst_n) m1_rec_half <= 1'b0;
         else         m1_rec_half <= m1_rec_q & ~trim_q[1];
 
+    // the window stays open half a clock past the sense clock, and the comparator's answer is
+    // taken on that falling edge: with the tail, the 5 ns step and the slow corner's driver and
+    // strobe delays, the comparator can resolve less than a nanosecond before the sense clock ends
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) begin
+            strobe_half <= 1'b0;
+            cmp_fall    <= 1'b0;
+        end else begin
+            strobe_half <= strobe_q;
+            cmp_fall    <= cmp;
+        end
+
     assign m1_rec     = m1_rec_q | m1_rec_half;
+    assign strobe     = strobe_q | strobe_half;
     assign ref_en     = act;
     assign ref_hold   = busy;
     assign ready      = rdy;

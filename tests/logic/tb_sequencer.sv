@@ -272,7 +272,8 @@ module tb_sequencer;
         o[3] = (i >= kk && i < finish);                              // m3_off
         o[2] = (i == kk - 2);                                        // m4_set
         o[1] = (i >= kk - 2 && i <= finish);                         // m4_keep
-        o[0] = (rr > 0 && (i == finish + rr || i == finish + rr + 1));   // strobe window
+        // strobe window, open half a clock into the clock after the sense clock
+        o[0] = (rr > 0 && i >= finish + rr && i <= finish + rr + 2);
     endtask
 
     // reference search
@@ -349,6 +350,13 @@ module tb_sequencer;
                 n++;
             end
             if (n >= 0 && n == sense + 2) begin
+                // a disable during the pulse clears the trim at this edge instead
+                if (ref_en && search_bit >= 0) begin
+                    search_decide(kk, cmp);
+                    check(trim === search_kept, "bit decided at the edge after the sense clock");
+                end else if (ref_en) begin
+                    check(trim === tif, "no decision once the search has finished");
+                end
                 check(!ref_hold, "ref_hold falls after the second settle clock");
                 check(got == 7'd0, "outputs idle after the pulse");
                 check(period === 5'(half), "period held after the pulse");
@@ -371,7 +379,7 @@ module tb_sequencer;
                                  period, half);
                     check(period === 5'(half), "period from the end of the transfer");
                 end
-                if (n <= sense && n > 0)
+                if (n <= sense + 1 && n > 0)
                     check(trim === tif, "trim steady until the decision");
                 if (n == sense + 1) begin
                     if (forced_trim)
@@ -380,12 +388,6 @@ module tb_sequencer;
                     else
                         check(recycled && windows == 1 && comparator_clocks == 1,
                               "one window and one comparator clock after a release in every pulse");
-                    if (search_bit >= 0) begin
-                        search_decide(kk, cmp);
-                        check(trim === search_kept, "bit decided at the edge that ends the sense clock");
-                    end else begin
-                        check(trim === tif, "no decision once the search has finished");
-                    end
                 end
             end else begin
                 check(got == 7'd0 && !ref_hold, "idle outputs");
