@@ -337,8 +337,10 @@ def run_pulse(params, code, trim, current=0.0, keep_waves=False):
         # no recycle: the reversed current returns through M1's body diode, and the window stays shut
         residual, decision = current, 0
     else:
-        decision = comparator_decision(params, residual, release, end_clock + recycle_length(k, trim) + 2)
-        if release + params.strobe_delay < (end_clock + recycle_length(k, trim) + 2) * T:
+        # the window closes, and the answer is taken, on the falling edge after the sense clock
+        closing = (end_clock + recycle_length(k, trim) + 2.5) * T
+        decision = comparator_decision(params, residual, release, closing)
+        if release + params.strobe_delay < closing:
             damping_time = release + params.strobe_delay + params.damp_delay
             damping_current = lin_after_release(params, residual, params.strobe_delay + params.damp_delay)[1]
 
@@ -405,12 +407,11 @@ def lin_after_release(params, residual, delay):
     return float(v), current
 
 
-def comparator_decision(params, residual, release, decision_clock):
-    """1 when the comparator reads the recycle as too short. The sequencer samples it at the
-    rising edge that opens decision_clock, and a strobe later than that leaves the comparator in
-    reset (0)."""
+def comparator_decision(params, residual, release, closing):
+    """1 when the comparator reads the recycle as too short. The sequencer takes its answer when
+    the strobe window closes, and a strobe later than that leaves the comparator in reset (0)."""
     strobe = release + params.strobe_delay
-    if strobe >= decision_clock * params.clock:
+    if strobe >= closing:
         return 0
     level = lin_after_release(params, residual, params.strobe_delay)[0]
     above = level > params.threshold_v
