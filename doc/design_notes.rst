@@ -154,5 +154,14 @@ Crossing output beyond the logic rails
 Recycle length moving after the decision
    In the first sequencer with the crossing, the recycle length was decoded from the trim in force, and the decision edge changes that trim before the pulse ends, so the end of the pulse moved with the decision. The sequencer now stores the whole clocks of recycle when the pulse starts. A run of the testbench with that store removed gave 110,790 failures. A stored transfer end from the previous pulse could also match the sense or last clock during the next pulse's charge. The clock count now restarts at the end of the transfer, with a flag for the clocks after it.
 
+M5 read over its gate rating in the stress runs
+   The first sign-off run with M5 counted it beyond its rating at every corner (``vgs_max`` 7.3 to 8.9 V). Magic had written M5 with ``vss`` as its drain and ``tx`` as its source, so the stress measurement held the 8.9 V between ``tx`` and the body as a source-body junction (5.5 V) and as gate-source. The device is symmetric, and the schematic has its drain at ``tx``, where the same voltage is within the 11 V drain rating. The post step (``layout/pex.py``) now writes each transistor with the schematic's drain and source, and swaps the diffusion areas with them.
+
+Whole-pulser runs twice as long
+   With ``zero_sense`` and the new switch core a fire run at ss_cold took 329 s alone, against 192 s before, and the whole sign-off of the pulser took 42 min on 8 cores. ngspice's own statistics on a 1.6 us run put 63 of its 87 s in loading the devices, and 0.9 ms of each iteration's 2.4 ms in ``zero_sense``. Replacing the eighteen res_xhigh_po resistors of the leaves by ideal ones for a test cut the load time from 63 to 38 s. The kit's res_xhigh_po has a behavioural body resistor, with the square root and hyperbolic tangent of its own voltages, which ngspice evaluates at every iteration, and the tool notes also have it losing its temperature coefficient. Every leaf now uses res_high_po (300 ohm/sq, a linear resistor with its temperature coefficients) at the same resistance at tt: the reference's ten units are 217 um long at 1.41 um, the strobe gate's resistor 294 um at 0.69 um, the delay cell's 740 um at 0.35 um, and those of ``zero_sense`` 103 to 1935 um. A run with res_high_po took as long as one with ideal resistors.
+
+Strobe after the sense clock at ss_cold
+   With res_high_po the strobe gate's delay grew at ss_cold from 9.7 to 10.9 ns, because the resistor now keeps its temperature coefficient at 0 C. With the half-clock tail, the 6.7 ns step of the delay cell and M1's 9.1 ns release, the comparator was clocked 36.7 ns after the window opened and resolved about 3 ns later, at the edge that ended the 40 ns window. In the fire run at ss_cold the second pulse (trim 0100) then read a recycle 6.9 % too long as too short, the search ended at 0011, and the residual was 8.2 % with ``lin`` 6.3 ns beyond the rails. The window now stays open half a clock into the clock after the sense clock, and the sequencer takes the comparator's answer on that falling edge, which leaves 10 ns more without moving the next pulse. The same run then gave 1.5 %.
+
 Runs stopped by the KLU solver at the ready edge
    The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760.25 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order. The post step now writes them sorted by their nodes, so that every build simulates the same netlist. The next CI run (on a2872d0) then stopped one mismatch sample of the fire bench at tt at the same instant. That deck ran through with ``ready`` unloaded, with the bridges' edges at 200 ps, with ``rshunt=1e12`` or with ngspice's own sparse solver in place of KLU, so the solver, and not the circuit, fails there on some element orders and device draws. The pulser's configuration now uses the sparse solver, which took about 10 % longer on that fire run (177 s, against 162 s with KLU on the same deck with 200 ps bridge edges, the two side by side).
