@@ -5,8 +5,8 @@ module tb_power;
     localparam real SPACING = 500.0;
     localparam real FIRST_FIRE = 1007.0;
     localparam int FIRES = 9;
-    // four fire periods once the trim search has finished
-    localparam real WINDOW_START = 3000.0;
+    // four fire periods once the trim search has finished, each with one strobe and one pulse
+    localparam real WINDOW_START = 3040.0;
     localparam int WINDOW_FIRES = 4;
 
     logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, fire = 1'b0, cmp = 1'b0, zero = 1'b0;
