@@ -57,7 +57,7 @@ ccross cross 0 10f
 .control
 set num_threads=1
 save v(lout) v(zero_b) v(cross) v(bat_dut) v(dd_dut) v(xdut.armed) i(vibat) i(vidd)
-tran 0.1n 3000n
+tran 0.2n 3000n
 
 meas tran vb find v(bat_dut) at=90n
 meas tran vd find v(dd_dut) at=90n

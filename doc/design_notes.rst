@@ -165,3 +165,5 @@ Strobe after the sense clock at ss_cold
 
 Runs stopped by the KLU solver at the ready edge
    The first CI run with the model and the flow (on a187eda) stopped the ``stress`` and ``stress_fast`` runs at ff_hot at 760.25 ns, on the clock edge that raises ``ready``, with ngspice's "timestep too small" on the vdd source, while ``make signoff`` on the same circuits had passed in the project's folder. The two extractions held the same devices and the same 159 capacitors, but Magic had written the capacitors in another order. The post step now writes them sorted by their nodes, so that every build simulates the same netlist. The next CI run (on a2872d0) then stopped one mismatch sample of the fire bench at tt at the same instant. That deck ran through with ``ready`` unloaded, with the bridges' edges at 200 ps, with ``rshunt=1e12`` or with ngspice's own sparse solver in place of KLU, so the solver, and not the circuit, fails there on some element orders and device draws. The pulser's configuration now uses the sparse solver, which took about 10 % longer on that fire run (177 s, against 162 s with KLU on the same deck with 200 ps bridge edges, the two side by side).
+
+   The first sign-off run with the crossing stopped one run of ``fire_load_bvd`` at tt at 1.96025 us with the sparse solver, "timestep too small" on ``lin_pad``, a quarter of a nanosecond after a clock edge, as the earlier stops were. The deck stopped there again when run alone with the sign-off's ``.spiceinit``, and ran through with ``rshunt=1e12`` or with ``reltol=2e-4``, but not with more iterations a time point (``itl4=40``) or with trapezoidal integration. A resistance of 1 Tohm from every node to ground adds under a nanoampere to the battery currents. The pulser's configuration now uses KLU with ``rshunt=1e12``, with which the same deck ran through, and which took 16 % less time than the sparse solver on a 1.6 us fire run (four runs side by side).
