@@ -3,7 +3,7 @@
 .control
 set num_threads=1
 save tx_pad lin_pad lout_pad fire enable ready vdd_pin vbat_pin i(vil) i(vibat) i(vidd) xdut.m1_gate xdut.xsw.g4 xdut.xsw.g2 xdut.xsw.g3
-tran 1n 3600n
+tran 2n 3600n
 let tx = v(tx_pad)
 let lin = v(lin_pad)
 let lout = v(lout_pad)

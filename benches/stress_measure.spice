@@ -2,7 +2,7 @@
 
 .control
 set num_threads=1
-tran 1n 3600n
+tran 2n 3600n
 let tx = v(tx_pad)
 let lout = v(lout_pad)
 let lin = v(lin_pad)

@@ -1,9 +1,9 @@
 JESPER transmit pulser
 ======================
 
-JESPER drives one capacitive ultrasound transducer with a half-sine of about 7 V, taken straight from a 3.6 V battery through one off-chip inductor. The inductor is charged from the battery, resonates with the transducer for half a period, and the current that comes back is returned to the battery. No supply above the battery exists, so the only high voltages on the chip are the pulse itself and the bootstrapped gate of the switch that passes it. A successive-approximation search over the first pulses after enable sets the length of the recycling phase from the sign of the inductor current left when it ends.
+JESPER drives one capacitive ultrasound transducer with a half-sine of about 7 V, taken straight from a 3.6 V battery through one off-chip inductor. The inductor is charged from the battery, resonates with the transducer for half a period, and the current that comes back is returned to the battery. No supply above the battery exists, so the only high voltages on the chip are the pulse itself and the bootstrapped gate of the switch that passes it. The transfer ends at the zero crossing of the inductor's output node, sensed in the battery domain, so the pulse ends at its own half period on any load, and the transducer is then held at ground between pulses. A successive-approximation search over the first pulses after enable sets the length of the recycling phase from the sign of the inductor current left when it ends, and the inductor's input node is damped to ground once the comparator has read it.
 
-The macro is built in SKY130 (sky130A) with 5 V devices (g5v0d10v5) in every analog block, a MIM bootstrap capacitor and res_xhigh_po resistors. The sequencer is synthesisable SystemVerilog for the sky130_fd_sc_hd standard cells.
+The macro is built in SKY130 (sky130A) with 5 V devices (g5v0d10v5) in every analog block, a MIM bootstrap capacitor and res_high_po resistors. The sequencer is synthesisable SystemVerilog for the sky130_fd_sc_hd standard cells.
 
 Off-chip parts
 --------------
@@ -37,23 +37,24 @@ Block diagram
      |  switch_core                               | |              |
      |   M1 (pfet, lin to vbat)   M2 (lin to vss) |-+              |
      |   M3 (lout to vss)         M4 (lout to tx)-|----------------+
-     |   tapered drivers with non-overlap         |                |
-     |   bootstrap: MIM capacitor, diode,         |---- tx ---- transducer
-     |   floating latch, cascoded set and clear   |
-     +----^-------^-------^------^------^------+--+
-          |p_on   |n_on   |lo_off|set   |clr   | m1_gate
-     +----+-----+ |       |      |      | +----v--------+   +-----------+
-     |delay_cell| |       |      |      | | strobe_gate |   | reference |
-     | m1 join, | |       |      |      | | RC from M1  |   | 0.9 vbat, |
-     | 5 ns bit | |       |      |      | | off, window |   | S/H       |
-     +-^------^-+ |       |      |      | +--^------+---+   +-----+-----+
-       |      |  ++-------+------+------+----++    |clock         | vref
-       |      |  | level_up x6 (vdd to vbat)  |   +v-------------v------+
-       |      |  +----^-------------------^---+   | comparator, lin vs  |
-       |      |       |                   |       | vref, vdd output    |
-     +-+------+-------+-------------------+-------+----------+----------+
-     | sequencer: synchronisers, ready, phases, trim search            |
-     +---^-------^--------^--------^--------^---------------------------+
+     |   M5 (tx to vss)           M6 (lin damping)|                |
+     |   tapered drivers with non-overlap         |---- tx ---- transducer
+     |   bootstrap: MIM capacitor, diode,         |                |
+     |   floating latch, cascoded set and clear   |   +------------+-------+
+     +----^-------^-------^------^------^-----^---+   | zero_sense         |
+          |p_on   |n_on   |lo_off|set   |clr  |zero_b | cascode on lout,   |
+          |       |       |      |      |     +-------+ crossing comparator|
+     +----+-----+ |       |      |      |             +--^---------+-------+
+     |delay_cell| |       |      |      | keep (power)   |         | cross
+     | m1 join, | |       |      |      +----------------+         |
+     | 5 ns bit | |       |      |      |  strobe_gate, reference, |
+     +-^------^-+ |       |      |      |  comparator (done to M6) |
+       |      |  ++-------+------+------+------+                   |
+       |      |  | level_up x6 (vdd to vbat)   |                   |
+       |      |  +----^-------------------^----+                   |
+     +-+------+-------+-------------------+-------------------------v--+
+     | sequencer: synchronisers, ready, phases, crossing, trim search  |
+     +---^-------^--------^--------^--------^--------------------------+
         clk    enable    fire    code[2:0] rst_n
 
 Every block but the sequencer is a transistor-level leaf cell. The switch core is drawn and extracted, the other leaves are schematics.
@@ -82,15 +83,15 @@ Ports
      - ground and substrate
    * - ``lin``
      - inout
-     - -0.7 V to vbat + 0.7 V
+     - -0.3 V to vbat + 0.7 V
      - inductor input node
    * - ``lout``
      - inout
-     - -0.7 to 9.5 V
+     - -0.3 to 9.5 V
      - inductor output node
    * - ``tx``
      - output
-     - -0.7 to 9.5 V
+     - -0.3 to 9.5 V
      - transducer
    * - ``clk``
      - input
@@ -124,59 +125,73 @@ Ports
      - output
      - vdd
      - trim in force (40, 20, 10 and 5 ns), for test
+   * - ``period[4:0]``
+     - output
+     - vdd
+     - length of the last transfer in half clocks, 0 when it ended at the 12-clock limit
 
 Operation
 ---------
 
-After ``rst_n`` is released and ``enable`` is asserted, the reference divider and the bootstrap settle for 32 clocks and ``ready`` is asserted 660 ns after ``enable``. Each rising edge of ``fire`` is synchronised in two clocks, and when ``ready`` is high it starts one pulse at the code then present. A pulse is a fixed sequence of phases counted from the synchronised edge.
+After ``rst_n`` is released and ``enable`` is asserted, the reference divider and the bootstrap settle for 32 clocks and ``ready`` is asserted 660 ns after ``enable``. Each rising edge of ``fire`` is synchronised in two clocks, and when ``ready`` is high it starts one pulse at the code then present. A pulse is a sequence of phases counted in clocks from the synchronised edge, with code k and E the first clock after the transfer.
 
 .. list-table::
    :header-rows: 1
 
    * - Phase
-     - Length
+     - Clocks
      - ``lin``
      - ``lout``
      - Switches on
      - Inductor current
    * - idle
      - until a fire strobe
-     - through the inductor
+     - damped to ground
      - ground
-     - M3
-     - zero
+     - M3, M5, M6
+     - what the last pulse left, decaying
    * - charge
-     - k clocks (code k)
+     - 0 to k-1
      - battery
      - ground
-     - M1, M3 (M4 from clock k-2)
+     - M1, M3, M5 (M4 from clock k-2)
      - ramps to Ipk
    * - transfer
-     - 9 clocks (180 ns)
+     - k to E-1, E at most k+12
      - ground
      - ``tx``
      - M2, M4
      - half-sine, ``tx`` peaks near Ipk times 474 ohm, current reverses
+   * - crossing to E
+     - 10 to 30 ns before E
+     - ground
+     - ground
+     - M2, M3, M4, M5
+     - the reversed current runs round M2 and M3
    * - recycle
-     - k-1 clocks and 15 ns, less the trim
+     - E to E+r-1, then 10 ns and 5 ns less the trim
      - battery
      - ground
-     - M1, M3
+     - M1, M3, M5
      - reversed current returns to the battery
    * - sense
-     - to the end of clock 2k+9
-     - floating
+     - E+r to half of E+r+2
+     - floating, then damped
      - ground
-     - M3
-     - the comparator reads the sign of what is left
+     - M3, M5, then M6
+     - the comparator reads the sign of what is left, and M6 holds ``lin`` near ground after its decision
    * - settle
-     - 2 clocks
-     - floating
+     - E+r+1 and E+r+2
+     - damped
      - ground
-     - M3
-     - the residual decays through M1's or M2's body diode
+     - M3, M5, M6
+     - decays through M6 and the inductor's loss
 
-M1 and M2 are never on together, and M3 turns on before M4 turns off at the end of the transfer. ``ready`` returns 24 clocks after the synchronised edge at code 6, so fire strobes 24 clocks apart or more always start a pulse, and a strobe that arrives during a pulse is ignored. A low ``enable`` takes effect after the pulse in progress and clears the trim. While vdd is absent and the battery is present, the level shifters and drivers hold M1 and M4 off and draw no static current.
+Here r = k-1 less 2 for trim bit 3 and 1 for bit 2. ``zero_sense``, powered from M4's keep line from clock k-2 to E, watches ``lout`` through a cascode whose gate is at the battery. It arms once ``lout`` has risen past about 0.87 V, and when ``lout`` falls back through its threshold of about 0.56 V it turns M3 and M5 on directly in the battery domain and reports the crossing to the sequencer. The sequencer samples that report on the falling clock edge and ends the transfer at the next rising edge, so the recycle starts at a clock edge 10 to 30 ns after the crossing, with M2 and M3 both on meanwhile. M4 is cleared one clock later. A transfer that has not crossed after 12 clocks ends there. ``period`` gives the transfer's length in half clocks, 19 on the nominal load.
+
+M1 and M2 are never on together, and M3 turns on before M4 turns off. M5 holds ``tx`` at ground in every phase but the transfer, so a transducer's motional branch rings into ground. M6, about 160 ohm from ``lin`` to ground, turns on once the comparator has decided or once neither the strobe window nor M4's keep is up, and off with the next charge command, before M1 turns on. It takes the current that the ring of ``lin``'s own capacitance would otherwise drive through M2's drain junction.
+
+``ready`` is high in the last settle clock, so at code 6 on 120 pF with a trim of one whole clock, fire strobes 24 clocks apart start a pulse each. A longer transfer, or a trim with no whole clock, needs 25. A strobe that arrives during a pulse is ignored. A low ``enable`` takes effect after the pulse in progress and clears the trim. While vdd is absent and the battery is present, the level shifters and drivers hold M1 and M4 off and draw no static current.
 
 .. figure:: timing_diagram.png
 
@@ -185,7 +200,7 @@ M1 and M2 are never on together, and M3 turns on before M4 turns off at the end 
 Trim search
 ~~~~~~~~~~~
 
-The recycle is (k-1) clocks plus a half-clock tail plus one step of the delay cell, less the trim. Bits 3 and 2 take whole clocks off, bit 1 removes the half-clock tail that the sequencer takes from the falling clock edge, and bit 0 removes the 5 ns step of the delay cell. When M1 is released, ``lin`` rises above the battery if current still flows toward it (recycle too short) and falls if the current has reversed. The comparator compares ``lin`` with 0.9·vbat about 7 ns after M1's gate has really turned off, clocked by ``strobe_gate`` from that gate. A decision of "too short" clears the bit under test.
+The recycle is (k-1) clocks plus a half-clock tail plus one step of the delay cell, less the trim. Bits 3 and 2 take whole clocks off, bit 1 removes the half-clock tail that the sequencer takes from the falling clock edge, and bit 0 removes the 5 ns step of the delay cell. When M1 is released, ``lin`` rises above the battery if current still flows toward it (recycle too short) and falls if the current has reversed. The comparator compares ``lin`` with 0.9·vbat about 7 ns after M1's gate has really turned off, clocked by ``strobe_gate`` from that gate inside a window that stays open from the end of the recycle command to the falling edge after the sense clock, where the sequencer takes the answer. A decision of "too short" clears the bit under test.
 
 The search tests one bit a pulse from 40 ns down and finishes after four pulses at codes 5 and 6. A bit that would leave no whole clock of recycle is skipped, so the search takes two pulses at code 2, three at code 3 and three or four at code 4. ``calibrated`` is asserted when it has finished. A change of code restarts it.
 
@@ -558,7 +573,7 @@ The self-checking testbench (``tests/logic/tb_sequencer.sv``) checks the phase t
 Layout
 ------
 
-The switch core (M1 to M4, their drivers, the bootstrap and the floating latch) is drawn by one Magic script from the kit's device generators and is 32,865 um². M1 sits in an n-well at vbat inside an n+ ring to vbat and a p+ ring to ground. M2 and M3 sit in the substrate inside a p+ ring and an n-well collector ring. M4 and the floating NMOS share an isolated p-well at ``lout`` on deep n-well, and the floating PMOS and the bootstrap diode sit in an n-well at ``boot``. The ten MIM units of the bootstrap capacitor lie over no device. Each power strap is below 0.1 ohm. The core passes DRC (KLayout and Magic), LVS and extraction in ``signoff/switch_core.toml``, and every whole-pulser figure above is simulated on its extraction.
+The switch core (M1 to M6, their drivers, the bootstrap and the floating latch) is drawn by one Magic script from the kit's device generators and is 223.3 by 182.3 um (40,708 um²). M1 sits in an n-well at vbat inside an n+ ring to vbat and a p+ ring to ground. M2, M3, M5 and M6 sit in the substrate inside a p+ ring and an n-well collector ring to vbat. M4 and the floating NMOS share an isolated p-well at ``lout`` on deep n-well. The floating PMOS and the bootstrap diode sit in an n-well at ``boot`` with an n+ tap ring all round it, in a corner of their own behind a p+ ring and a collector ring, 45 um from the island's deep n-well and 24 to 38 um from M2, M3 and M5 (the distances are in ``doc/design_notes.rst``), so the junctions that conduct when ``lin`` or ``lout`` dip below ground are far from the diode's anode at the battery. The deep n-wells of the set and clear cascodes are tied to ``boot``, which stays above their sources. The ten MIM units of the bootstrap capacitor lie over no device. Each power strap is below 0.1 ohm. The core passes DRC (KLayout and Magic), LVS and extraction in ``signoff/switch_core.toml``, and every whole-pulser figure above is simulated on its extraction.
 
 .. figure:: switch_core_layout.png
 
@@ -572,8 +587,12 @@ Devices beyond their kit rating at ff_hot (row ``ratings``): 66. They are the el
 Known limits
 ------------
 
-The transfer lasts 9 clocks for every load. At 96 pF the half-sine ends after about 160 ns and ``tx`` is held a diode below ground by the junctions of M3 and M4 until the transfer ends (about 16 ns a pulse, 79.5 ns over the five pulses of the stress run at tt). At 144 pF the half-sine lasts about 197 ns, so ``tx`` is still above ground when M3 turns on and that charge is dumped through M3 and M4 (about 0.17 nJ at tt in the model). Ending the transfer at the zero crossing of ``lout`` would remove both.
+The threshold of ``zero_sense`` is a share of the battery mixed with a diode voltage, so it moves by about 0.13 V for each volt of the battery at tt, and over crossed corners outside CI it spanned 0.49 to 0.65 V. On code-2 pulses, whose ``lout`` falls at about 0.025 V/ns, M3 turns on with ``lout`` near 0.5 V. Nothing is dumped either way, because M4 still joins ``tx`` to ``lout`` when M3 turns on.
+
+In a pulse with no whole clock of recycle, which only search pulses at codes 2 to 4 have, the reversed current leaves through M1's body diode until M4's keep falls, and then through M6, so its energy is not returned.
 
 The energy at code 2 is about 0.6·C·Vpk², because the drivers cost the same at every code while the pulse is small.
 
-The design has no feedback amplifier and no self-biased block. The reference is a resistive divider, the comparator is a clocked latch and the delay cells are biased from resistors, so no stability or start-up row applies.
+The pulser does not yet protect itself against a stopped clock, loss of vdd or ``rst_n`` inside a pulse, a missing or shorted transducer, or a battery connected in under a microsecond with vdd absent. A transfer that does not cross zero ends at the 12-clock limit, with M3 turned on into whatever is left on ``tx``.
+
+The design has no feedback amplifier and no self-biased block. The reference is a resistive divider, the comparators are a clocked latch and a common-gate stage biased from a resistor, and the delay cells are biased from resistors, so no stability or start-up row applies.

@@ -158,7 +158,7 @@ M5 read over its gate rating in the stress runs
    The first sign-off run with M5 counted it beyond its rating at every corner (``vgs_max`` 7.3 to 8.9 V). Magic had written M5 with ``vss`` as its drain and ``tx`` as its source, so the stress measurement held the 8.9 V between ``tx`` and the body as a source-body junction (5.5 V) and as gate-source. The device is symmetric, and the schematic has its drain at ``tx``, where the same voltage is within the 11 V drain rating. The post step (``layout/pex.py``) now writes each transistor with the schematic's drain and source, and swaps the diffusion areas with them.
 
 Whole-pulser runs twice as long
-   With ``zero_sense`` and the new switch core a fire run at ss_cold took 329 s alone, against 192 s before, and the whole sign-off of the pulser took 42 min on 8 cores. ngspice's own statistics on a 1.6 us run put 63 of its 87 s in loading the devices, and 0.9 ms of each iteration's 2.4 ms in ``zero_sense``. Replacing the eighteen res_xhigh_po resistors of the leaves by ideal ones for a test cut the load time from 63 to 38 s. The kit's res_xhigh_po has a behavioural body resistor, with the square root and hyperbolic tangent of its own voltages, which ngspice evaluates at every iteration, and the tool notes also have it losing its temperature coefficient. Every leaf now uses res_high_po (300 ohm/sq, a linear resistor with its temperature coefficients) at the same resistance at tt: the reference's ten units are 217 um long at 1.41 um, the strobe gate's resistor 294 um at 0.69 um, the delay cell's 740 um at 0.35 um, and those of ``zero_sense`` 103 to 1935 um. A run with res_high_po took as long as one with ideal resistors.
+   With ``zero_sense`` and the new switch core a fire run at ss_cold took 329 s alone, against 192 s before, and the whole sign-off of the pulser took 42 min on 8 cores. ngspice's own statistics on a 1.6 us run put 63 of its 87 s in loading the devices, and 0.9 ms of each iteration's 2.4 ms in ``zero_sense``. Replacing the eighteen res_xhigh_po resistors of the leaves by ideal ones for a test cut the load time from 63 to 38 s. The kit's res_xhigh_po has a behavioural body resistor, with the square root and hyperbolic tangent of its own voltages, which ngspice evaluates at every iteration, and the tool notes also have it losing its temperature coefficient. Every leaf now uses res_high_po (300 ohm/sq, a linear resistor with its temperature coefficients) at the same resistance at tt: the reference's ten units are 217 um long at 1.41 um, the strobe gate's resistor 294 um at 0.69 um, the delay cell's 740 um at 0.35 um, and those of ``zero_sense`` 103 to 1935 um. A run with res_high_po took as long as one with ideal resistors. The whole sign-off of the pulser still took 28 min 29 s on 8 cores (``make signoff`` on 1be30d4), so the fire and stress decks now print every 2 ns instead of every 1 ns, which took 8 % off a 1.6 us fire run and leaves the switching events to the truncation error control as before, and the model bench runs its four block decks and its transistor pulse side by side.
 
 Strobe after the sense clock at ss_cold
    With res_high_po the strobe gate's delay grew at ss_cold from 9.7 to 10.9 ns, because the resistor now keeps its temperature coefficient at 0 C. With the half-clock tail, the 6.7 ns step of the delay cell and M1's 9.1 ns release, the comparator was clocked 36.7 ns after the window opened and resolved about 3 ns later, at the edge that ended the 40 ns window. In the fire run at ss_cold the second pulse (trim 0100) then read a recycle 6.9 % too long as too short, the search ended at 0011, and the residual was 8.2 % with ``lin`` 6.3 ns beyond the rails. The window now stays open half a clock into the clock after the sense clock, and the sequencer takes the comparator's answer on that falling edge, which leaves 10 ns more without moving the next pulse. The same run then gave 1.5 %.

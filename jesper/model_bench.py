@@ -3,6 +3,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from jesper import MeasurementError, blocks
@@ -29,20 +30,26 @@ def run(directory):
     netlist = blocks.environment_value("SIGNOFF_NETLIST")
     vbat = float(blocks.environment_value("SIGNOFF_VBAT"))
 
-    logs = {}
-    for name in ("switches", "drive", "sense", "zero"):
-        logs[name] = blocks.run_deck(blocks.write_deck(name, directory, header, netlist))
+    # the block runs and the transistor pulse are independent, one ngspice run a deck
+    decks = {name: blocks.write_deck(name, directory, header, netlist)
+             for name in ("switches", "drive", "sense", "zero", "pulse")}
+
+    def timed(name):
+        started = time.perf_counter()
+        log = blocks.run_deck(decks[name])
+        return log, time.perf_counter() - started
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = dict(zip(decks, pool.map(timed, decks)))
+    transistor_seconds = runs["pulse"][1]
+
     drive = blocks.drive_figures(directory / "drive.txt")
-    switches = blocks.switch_figures(logs["switches"])
+    switches = blocks.switch_figures(runs["switches"][0])
     sense = blocks.sense_figures(directory / "sense.txt")
     zero = blocks.zero_figures(directory / "zero.txt")
     values = blocks.corner_parameters(drive, switches, sense, zero, vbat)
     params = Parameters.from_mapping(values)
     (directory / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
-
-    started = time.perf_counter()
-    blocks.run_deck(blocks.write_deck("pulse", directory, header, netlist))
-    transistor_seconds = time.perf_counter() - started
     transistor = blocks.pulse_figures(directory / "pulse.txt")
 
     started = time.perf_counter()
