@@ -200,7 +200,7 @@ M1 and M2 are never on together, and M3 turns on before M4 turns off. M5 holds `
 Trim search
 ~~~~~~~~~~~
 
-The recycle is (k-1) clocks plus a half-clock tail plus one step of the delay cell, less the trim. Bits 3 and 2 take whole clocks off, bit 1 removes the half-clock tail that the sequencer takes from the falling clock edge, and bit 0 removes the 5 ns step of the delay cell. When M1 is released, ``lin`` rises above the battery if current still flows toward it (recycle too short) and falls if the current has reversed. The comparator compares ``lin`` with 0.9·vbat about 7 ns after M1's gate has really turned off, clocked by ``strobe_gate`` from that gate inside a window that stays open from the end of the recycle command to the falling edge after the sense clock, where the sequencer takes the answer. A decision of "too short" clears the bit under test.
+The recycle is (k-1) clocks plus a half-clock tail plus one step of the delay cell, less the trim. Bits 3 and 2 take whole clocks off, bit 1 removes the half-clock tail that the sequencer takes from the falling clock edge, and bit 0 removes the 5 ns step of the delay cell. When M1 is released, ``lin`` rises above the battery if current still flows toward it (recycle too short) and falls if the current has reversed. The comparator compares ``lin`` with 0.9·vbat about 9 ns after M1's gate has really turned off (6.6 to 10.9 ns over the corners), clocked by ``strobe_gate`` from that gate inside a window that stays open from the end of the recycle command to the falling edge after the sense clock, where the sequencer takes the answer. A decision of "too short" clears the bit under test.
 
 The search tests one bit a pulse from 40 ns down and finishes after four pulses at codes 5 and 6. A bit that would leave no whole clock of recycle is skipped, so the search takes two pulses at code 2, three at code 3 and three or four at code 4. ``calibrated`` is asserted when it has finished. A change of code restarts it.
 
@@ -237,7 +237,7 @@ Conditions: the corners of the table below, a 50 MHz clock, a battery of 0.1 ohm
      - 3.96 V
      - 70 C
 
-The figures come from ``make signoff`` on commit 4e9ea65, both configurations, and the limits are those of the specification or, for the fast-fire, vdd-absent and power-up rows, the project's own. "Extracted core" means the switch core from its extraction and the other blocks from their schematics.
+The figures come from ``make signoff`` on commit 4c7d840, both configurations, and the limits are those of the specification or, for the fast-fire, load, rail, vdd-absent and power-up rows, the project's own. "Extracted core" means the switch core from its extraction and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -251,44 +251,44 @@ The figures come from ``make signoff`` on commit 4e9ea65, both configurations, a
      - Source
    * - peak on ``tx``
      - code 6, 120 pF
-     - 6.61 V
-     - 5.99 V
-     - 7.23 V
+     - 6.92 V
+     - 6.17 V
+     - 7.58 V
      - 5.0 to 8.5 V
      - extracted core
    * - pulse width at 10 % of the peak
      - code 6, 120 pF
-     - 169.7 ns
-     - 169.7 ns
-     - 169.7 ns
+     - 169.9 ns
+     - 169.9 ns
+     - 169.9 ns
      - 140 to 200 ns
      - extracted core
    * - energy a calibrated pulse
      - battery and vdd pins, 25 clocks
-     - 1.427 nJ
-     - 1.161 nJ
-     - 1.738 nJ
+     - 1.716 nJ
+     - 1.362 nJ
+     - 2.093 nJ
      - 
      - extracted core
    * - energy over 120 pF times the peak squared
      - code 6
-     - 0.272
-     - 0.270
-     - 0.277
+     - 0.299
+     - 0.298
+     - 0.304
      - 0.45 (0.30 at tt, stretch)
      - extracted core
    * - residual inductor current at the release
      - after calibration, code 6
-     - 1.09 %
-     - 0.75 %
-     - 0.77 %
+     - 0.40 %
+     - 1.50 %
+     - 0.78 %
      - 8 % of Ipk
      - extracted core
    * - residual, fires 24 clocks apart
      - code 6
-     - 1.55 %
-     - 0.62 %
-     - 0.003 %
+     - 0.95 %
+     - 1.90 %
+     - 1.33 %
      - 8 %
      - extracted core
    * - enable to ``ready``
@@ -298,32 +298,74 @@ The figures come from ``make signoff`` on commit 4e9ea65, both configurations, a
      - 660 ns
      - 1000 ns
      - extracted core
+   * - ``lout`` where M3 turns on
+     - code 6, 120 pF, five pulses
+     - 0.25 to 0.26 V
+     - 0.25 to 0.26 V
+     - 0.24 to 0.25 V
+     - -0.3 to 0.5 V
+     - extracted core
+   * - ``lout`` or ``tx`` below -0.3 V
+     - calibrated pulse, 120 pF
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 2 ns
+     - extracted core
+   * - ``lin`` more than 0.3 V beyond a rail, outside the 10 ns read
+     - calibrated pulse, 120 pF
+     - 0.50 ns
+     - 0.84 ns
+     - 0.35 ns
+     - 2 ns
+     - extracted core
+   * - ``tx`` from ground between pulses
+     - from 100 ns after each transfer
+     - 0.03 mV
+     - 0.02 mV
+     - 0.03 mV
+     - 100 mV
+     - extracted core
    * - largest drain-source voltage
      - code 6, 96 pF, low-loss inductor
-     - 7.85 V
-     - 7.08 V
-     - 8.61 V
+     - 8.11 V
+     - 7.32 V
+     - 8.88 V
      - 10.0 V
      - extracted core
    * - largest gate-source voltage
      - code 6, 96 pF, low-loss inductor
-     - 4.29 V
-     - 3.97 V
-     - 4.64 V
+     - 4.14 V
+     - 3.79 V
+     - 4.58 V
      - 5.5 V
      - extracted core
+   * - largest drain-source and gate-source voltage
+     - code 6, 96 pF, low-loss inductor at 21.6 uH
+     - 8.87 and 4.33 V
+     - 7.98 and 3.95 V
+     - 9.72 and 4.58 V
+     - 10.0 and 5.5 V
+     - extracted core
    * - devices beyond their kit rating
-     - code 6, 96 pF
+     - code 6, 96 pF, at 27 and at 21.6 uH
+     - 0 and 0
+     - 0 and 0
+     - 72 and 72
      - 0
-     - 0
-     - 66
-     - 0
+     - extracted core
+   * - largest forward bias of a drawn well
+     - code 6, 96 pF, at 27 and at 21.6 uH
+     - 0.08 and 0.08 V
+     - 0.08 and 0.08 V
+     - 0.07 and 0.07 V
+     - 0.3 V
      - extracted core
    * - gate-source voltage of M4 at the peak
      - code 6, 120 pF
-     - 2.70 V
-     - 2.31 V
-     - 3.13 V
+     - 2.68 V
+     - 2.29 V
+     - 3.11 V
      - 
      - extracted core
    * - on-resistance, worst of M1 to M4
@@ -333,38 +375,129 @@ The figures come from ``make signoff`` on commit 4e9ea65, both configurations, a
      - 2.81 ohm
      - 3.5 ohm
      - extracted core alone
+   * - on-resistance of M5 and M6
+     - 5 mA and 1 mA, own drivers
+     - 10.89 and 161.54 ohm
+     - 11.10 and 166.11 ohm
+     - 11.28 and 166.52 ohm
+     - 20 and 200 ohm
+     - extracted core alone
    * - battery current, disabled
      - clock running
      - 
      - 
-     - 0.012 uA
+     - 0.016 uA
      - 0.5 uA
      - extracted core
    * - battery current, enabled and idle
      - clock running
-     - 7.16 uA
+     - 7.15 uA
      - 
      - 
      - 25 uA
      - extracted core
    * - battery current with vdd absent
      - after the battery ramp
-     - 0.108 uA
-     - 0.073 uA
-     - 0.118 uA
+     - 0.101 uA
+     - 0.099 uA
+     - 0.119 uA
      - 0.5 uA
      - extracted core
    * - inductor current during power-up
      - battery, then vdd ramped
-     - 0.092 mA
-     - 0.121 mA
-     - 0.049 mA
+     - 0.088 mA
+     - 0.068 mA
+     - 0.048 mA
      - 1 mA
      - extracted core
 
-Mismatch. Ten fixed-seed mismatch samples of the comparator, divider and every other device at tt gave a calibrated residual of 0.85 to 1.33 % (``fire`` bench, same run).
+Mismatch. Ten fixed-seed mismatch samples of the comparator, divider, ``zero_sense`` and every other device at tt gave a calibrated residual of 0.23 to 0.60 % (``fire`` bench, same run).
 
-Energy of the logic. The sequencer draws nothing in the simulations above, because it runs as RTL. The flow's power report (OpenSTA on the routed netlist at the typical Liberty corner, with the activity of a gate-level simulation of pulses 25 clocks apart) estimates 115.6 pJ a pulse (``flow`` bench, same run), which would raise the energy at tt from 1.427 to 1.542 nJ, or from 0.272 to 0.294·C·Vpk². This is an estimate and no row holds it.
+Loads. The ``fire_load`` benches fire five pulses at code 6 at the spacing that ``ready`` allows on each load: 96 pF 24 clocks apart, and 144 pF and a Butterworth-Van Dyke element 25 clocks apart. The element is the four-element model of "An Amplitude-Programmable Energy-Recycling High-Voltage Resonant Pulser for Battery-Powered Ultrasound Devices" (section II-A) with the bench's own values for 2.5 MHz: 100 pF clamped, and 20 pF, 202.6 uH and 1061 ohm in the motional branch (a coupling factor squared of 1/6 and a mechanical Q of 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (tt / ss_cold / ff_hot)
+     - 96 pF
+     - 144 pF
+     - BVD element
+     - Limit
+   * - good pulses of five
+     - 5 / 5 / 5
+     - 5 / 5 / 5
+     - 5 / 5 / 5
+     - 5
+   * - residual after calibration
+     - 1.51 / 2.48 / 1.84 %
+     - 0.16 / 0.95 / 0.28 %
+     - 3.22 / 1.18 / 0.05 %
+     - 8 %
+   * - ``tx`` from ground between pulses
+     - 0.03 / 0.03 / 0.04 mV
+     - 0.02 / 0.02 / 0.03 mV
+     - 20.27 / 18.57 / 22.97 mV
+     - 100 mV
+   * - ``lout`` or ``tx`` below -0.3 V
+     - 0 / 0 / 0 ns
+     - 0 / 0 / 0 ns
+     - 0 / 0 / 0 ns
+     - 2 ns
+   * - ``lin`` beyond a rail, outside the read
+     - 0.51 / 0.84 / 0.36 ns
+     - 0.54 / 0.87 / 0.38 ns
+     - 0.22 / 0.70 / 0.09 ns
+     - 2 ns
+   * - ``lout`` where M3 turns on, over the corners
+     - 0.20 to 0.22 V
+     - 0.27 to 0.29 V
+     - 0.23 to 0.26 V
+     - -0.3 to 0.5 V
+
+Zero sense. ``zero_sense`` alone, in its own bench with ``lout`` falling through ground at 0.21 and 0.07 V/ns (the fastest and slowest falls at code 6 over ±20 % of L and C) and its next stages as loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - threshold on ``lout`` (0.01 V/ns)
+     - 0.569 V
+     - 0.555 V
+     - 0.577 V
+     - 0.4 to 0.7 V
+   * - threshold over ten mismatch samples at tt
+     - 0.553 to 0.580 V
+     - 
+     - 
+     - 0.4 to 0.7 V
+   * - ``lout`` as ``zero_b`` falls, 0.21 V/ns
+     - 0.342 V
+     - 0.322 V
+     - 0.348 V
+     - 0.15 to 0.55 V
+   * - ``lout`` as ``zero_b`` falls, 0.07 V/ns
+     - 0.455 V
+     - 0.432 V
+     - 0.468 V
+     - 0.15 to 0.55 V
+   * - false armings over five enables
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``cross`` above vdd and below ground
+     - 7.17 mV, -0.01 V
+     - 11.52 mV, -0.02 V
+     - 7.88 mV, -0.01 V
+     - 50 mV, -0.05 V
+
+The same bench prints a delay from the threshold to ``zero_b`` of about 1.1 ns at 0.21 V/ns and 1.55 ns at 0.07 V/ns, a static arming level of 0.86 to 0.89 V, and a battery current of about 20 uA while enabled (from clock k-2 to E) and under a nanoampere while disabled.
+
+Energy of the logic. The sequencer draws nothing in the simulations above, because it runs as RTL. The flow's power report (OpenSTA on the routed netlist at the typical Liberty corner, with the activity of a gate-level simulation of pulses 25 clocks apart) estimates 169.6 pJ a pulse (``flow`` bench, same run), which would raise the energy at tt from 1.716 to 1.886 nJ, or from 0.299 to 0.328·C·Vpk². This is an estimate and no row holds it.
 
 .. figure:: fire_tt.png
 
@@ -373,111 +506,133 @@ Energy of the logic. The sequencer draws nothing in the simulations above, becau
 Model
 -----
 
-A lossy LC model (``jesper/model.py``) solves each phase in closed form: the charge as a series RL from the battery, the transfer as an underdamped series RLC into the load, and the recycle as the same RL with the current reversed. Between them, the body diodes of M1 and M2 carry the current while neither switch is on, and ``tx`` is clamped a diode below ground. After the release, ``lin`` rings with the inductor on its own capacitance between the same two diode clamps, and the comparator reads it at the strobe delay against its threshold. The model runs the sequencer's search over the first pulses and gives the peak, the residual and the energy of the calibrated pulse. Its energy adds the battery and vdd energy of every block over one pulse and its idle clocks, from a block run.
+A lossy LC model (``jesper/model.py``) solves each phase in closed form: the charge as a series RL from the battery, the transfer as an underdamped series RLC into the load, and the recycle as the same RL with the current reversed. The transfer ends where ``lout`` falls back through ``zero_sense``'s threshold. M3 turns on after the sense delay, the sequencer sees the crossing after its own delay on the next falling clock edge and ends the transfer on the rising edge after it, and the current runs round M2 and M3 meanwhile. Between the phases the body diodes of M1 and M2 carry the current while neither switch is on, and ``tx`` is clamped a diode below ground. After the release, ``lin`` rings with the inductor on its own capacitance between the same two diode clamps, and the comparator reads it at the strobe delay against its threshold. M6 then holds ``lin`` through its resistance, and the current that is left when the next charge starts, at the bench's spacing, starts that pulse. The model runs the sequencer's search over the first pulses and gives the peak, the residual and the energy of the calibrated pulse. Its energy adds the battery and vdd energy of every block over one pulse and its idle clocks, from a block run.
 
-Its parameters come from block runs at the same corner, in the ``model`` bench: the on-resistance of M1 to M4 at 15 mA with their own drivers, the body-diode drops, the capacitance of ``lin``, the delays of every driver from the sequencer's edge to the switch's gate, the step of the delay cell, the strobe delay after the release, the comparator's threshold on ``lin`` (reference and offset together) and its sign, and the energy of the blocks over one pulse. The same bench fires one transistor pulse at code 6 and compares the peaks.
+Its parameters come from block runs at the same corner, in the ``model`` bench: the on-resistance of M1 to M4 at 15 mA and of M6 at 1 mA with their own drivers, the body-diode drops, the capacitance of ``lin``, the delays of every driver from the sequencer's edge to the switch's gate, the step of the delay cell, the strobe delay after the release and the damping delay after the strobe, the comparator's threshold on ``lin`` (reference and offset together) and its sign, ``zero_sense``'s threshold and its delays to M3's gate and to the sequencer (from where ``lout`` stands as M3 turns on at falls of 0.21 and 0.07 V/ns), and the energy of the blocks over one pulse. The same bench fires one transistor pulse at code 6 and compares the peaks.
 
 The lowest and highest peaks of the two tolerance rows are taken over the inductor (±20 %) and the load (96 to 144 pF) at the corner's own battery. At every corner the lowest falls at 32.4 uH and 144 pF and the highest at 21.6 uH and 96 pF. These rows are the project's own.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench, ``make signoff`` on 4e9ea65)
+   * - Figure (model bench, ``make signoff`` on 4c7d840)
      - tt
      - ss_cold
      - ff_hot
      - Limit
    * - peak of the first pulse, model
-     - 6.632 V
+     - 6.631 V
      - 5.968 V
-     - 7.290 V
+     - 7.289 V
      - 
    * - peak of the first pulse, transistors
-     - 6.620 V
-     - 5.958 V
-     - 7.277 V
+     - 6.615 V
+     - 5.953 V
+     - 7.273 V
      - 
    * - peak error (``model_agreement``)
-     - 0.18 %
-     - 0.18 %
-     - 0.18 %
+     - 0.25 %
+     - 0.25 %
+     - 0.22 %
      - 5 %
    * - Ipk, model and transistors
-     - 14.85 and 14.90 mA
-     - 13.38 and 13.42 mA
-     - 16.32 and 16.39 mA
+     - 14.85 and 14.91 mA
+     - 13.37 and 13.42 mA
+     - 16.32 and 16.40 mA
      - 
    * - calibrated residual, model (``model_residual``)
-     - 2.29 %
-     - 1.08 %
-     - 1.51 %
+     - 1.21 %
+     - 0.11 %
+     - 0.75 %
      - 8 %
    * - calibrated trim, model
-     - 0110
+     - 0101
      - 0110
      - 0101
      - 
+   * - current carried into the calibrated pulse, model
+     - 0.76 mA
+     - 0.59 mA
+     - 0.78 mA
+     - 
    * - lowest calibrated peak, inductor and load ±20 % (``model_peak_low``)
-     - 5.60 V
-     - 5.04 V
-     - 6.15 V
+     - 5.93 V
+     - 5.36 V
+     - 6.51 V
      - at least 4.0 V
    * - highest calibrated peak, inductor and load ±20 % (``model_peak_high``)
-     - 8.14 V
-     - 7.32 V
-     - 8.94 V
+     - 8.28 V
+     - 7.42 V
+     - 9.05 V
      - 10.0 V
    * - energy over C·Vpk², model
-     - 0.270
-     - 0.268
-     - 0.275
+     - 0.302
+     - 0.300
+     - 0.307
      - 
    * - on-resistance of M1, M2, M3, M4
-     - 2.74, 2.71, 2.71, 1.58 ohm
-     - 2.90, 2.75, 2.76, 1.69 ohm
+     - 2.74, 2.71, 2.71, 1.60 ohm
+     - 2.90, 2.75, 2.76, 1.73 ohm
      - 2.72, 2.81, 2.81, 1.58 ohm
      - 
+   * - on-resistance of M6 at 1 mA
+     - 164.5 ohm
+     - 169.8 ohm
+     - 169.2 ohm
+     - 
    * - capacitance of ``lin`` at 0.9·vbat
-     - 3.31 pF
-     - 3.33 pF
-     - 3.28 pF
+     - 3.32 pF
+     - 3.34 pF
+     - 3.30 pF
      - 
    * - M1 on and off delay, charge
-     - 1.64 and 1.99 ns
-     - 1.97 and 2.46 ns
-     - 1.52 and 1.78 ns
+     - 1.76 and 2.09 ns
+     - 2.09 and 2.57 ns
+     - 1.65 and 1.88 ns
      - 
    * - M1 release after the recycle command
-     - 7.59 ns
-     - 9.34 ns
-     - 6.42 ns
+     - 7.65 ns
+     - 9.11 ns
+     - 6.70 ns
      - 
    * - step of the delay cell (5 ns bit)
-     - 4.78 ns
-     - 7.03 ns
-     - 3.23 ns
+     - 4.80 ns
+     - 6.73 ns
+     - 3.41 ns
      - 
-   * - strobe after the release
-     - 7.42 ns
-     - 9.69 ns
-     - 5.57 ns
+   * - strobe after the release, and M6 after the strobe
+     - 8.59 and 2.70 ns
+     - 10.92 and 3.28 ns
+     - 6.60 and 2.38 ns
      - 
    * - comparator threshold on ``lin``, and its offset from ``vref``
-     - 3240.1 mV, -1.2 mV
-     - 2916.1 mV, -0.7 mV
-     - 3564.0 mV, -1.8 mV
+     - 3235.2 mV, -5.4 mV
+     - 2911.2 mV, -5.2 mV
+     - 3559.2 mV, -5.9 mV
+     - 
+   * - ``zero_sense`` threshold, and its delays to M3 and to the sequencer
+     - 519 mV, 1.75 and 3.70 ns
+     - 494 mV, 1.84 and 4.73 ns
+     - 536 mV, 1.75 and 3.00 ns
+     - 
+   * - transfer, model
+     - 10 clocks
+     - 10 clocks
+     - 10 clocks
      - 
    * - energy of the blocks over one pulse and 25 clocks
-     - 285 pJ
-     - 213 pJ
-     - 379 pJ
+     - 360 pJ
+     - 269 pJ
+     - 471 pJ
      - 
+
+The threshold of ``zero_sense`` in the model bench is solved from two slopes with M3's driver in the loop, so it reads 40 to 60 mV lower than the static threshold of the cell's own bench, which the ramp of 0.01 V/ns crosses with the comparator alone.
 
 .. figure:: pulse_model.png
 
    The fifth pulse at code 6 and tt: the transistors (fire run of ``make sweep``, extracted core) and the model with its own calibrated trim, from the start of charge.
 
-In the model bench of ``make signoff`` on 4e9ea65, the model's pulse took 1.9 to 6.3 ms of one core and the transistor pulse of the same bench 36 to 39 s, 6,000 to 20,000 times longer (``model_pulse_ms`` and ``transistor_pulse_s``). The model's calibrated residual differs from the transistors' at tt (2.29 % against 1.09 %) because the two searches part at the third pulse. With trim 0110 the model leaves -2.3 % of Ipk, and ``lin`` at the strobe lies 5 mV below the comparator's threshold, so the model keeps the bit. The transistors left -3.0 % there and cleared it, and settled at 0101. A residual that close to the threshold turns on the comparator's behaviour with a moving input, which the model's static threshold leaves out. No row compares residuals.
+In the model bench of ``make signoff`` on 4c7d840, the model's pulse took 3.8 to 4.8 ms of one core and the transistor pulse of the same bench 99 to 105 s, beside the bench's four block runs, about 20,000 times longer (``model_pulse_ms`` and ``transistor_pulse_s``). The model's residual differs from the transistors' at each corner (1.21 % against 0.40 % at tt) because the two searches part where a bit is read near the comparator's threshold, and the model's static threshold leaves out the comparator's behaviour with a moving input. No row compares residuals.
 
 Sweeps
 ~~~~~~
@@ -488,43 +643,57 @@ Sweeps
 
    Range of the calibrated peak, and the worst residual, over the tolerances at each code and corner (model, ``make sweep``).
 
-Of the 405 points, 18 miss a row (``make sweep`` on 0299fdf). Seventeen are at codes 2 and 3 (one at tt, nine at ss_cold, seven at ff_hot) with a residual of 8.05 to 10.84 %. There Ipk is a third to a half of its value at code 6, so each nanosecond of recycle error costs two to three times the percentage, while the trim steps stay the same. One is at code 6, ff_hot, 32.4 uH, 144 pF and 3.24 V, at 0.454·C·Vpk². At code 6 the calibrated peak spans 5.03 to 8.95 V over every point and 5.49 to 8.07 V at 120 pF, the worst residual is 4.23 % and the worst energy 0.454·C·Vpk².
+Of the 405 points, 29 miss a row (``make sweep`` on 4c7d840), every one on the residual at a low code: seven at code 2 and tt, eleven at code 3 and ss_cold, nine at code 2 and two at code 4 at ff_hot, with 8.07 to 12.69 %. There Ipk is a third to two thirds of its value at code 6, so each nanosecond of recycle error and each part of the current carried from the pulse before costs more of the percentage, while the trim steps stay the same. No point at code 6 misses. There the calibrated peak spans 5.33 to 9.14 V over every point and 5.73 to 8.30 V at 120 pF, the worst residual is 6.03 % and the worst energy 0.41·C·Vpk². Because the transfer ends at the crossing, ``tx`` is never clamped below ground in the model, and the charge left on ``tx`` when M3 turns on is at most 0.012 nJ at 144 pF or 32.4 uH (``dumped_nj``), against 0.17 nJ with the fixed transfer of 9 clocks.
 
-The same target fired five pulses on the transistors at codes 2, 4 and 6 at tt (extracted core, ``doc/model_transistors.csv``):
+The same target fired five pulses on the transistors at tt (extracted core, ``doc/model_transistors.csv``), at codes 2, 4 and 6 on 120 pF 25 clocks apart and at code 6 on 96 pF 24 clocks apart and on 144 pF 25 clocks apart, each beside the model at the same load and spacing:
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
+   * - Code and load
      - Peak, transistors
      - Peak, model
      - Residual, transistors
      - Residual, model
      - Energy, transistors
      - Energy, model
-   * - 2
+   * - 2, 120 pF
+     - 2.50 V
      - 2.42 V
-     - 2.33 V
-     - 3.08 %
-     - 4.96 %
-     - 0.626
-     - 0.602
-   * - 4
-     - 4.60 V
-     - 4.54 V
-     - 2.15 %
-     - 1.27 %
-     - 0.306
-     - 0.303
-   * - 6
-     - 6.61 V
-     - 6.63 V
-     - 1.08 %
-     - 2.29 %
-     - 0.272
-     - 0.270
+     - 1.99 %
+     - 7.10 %
+     - 0.685
+     - 0.716
+   * - 4, 120 pF
+     - 4.68 V
+     - 4.64 V
+     - 7.71 %
+     - 4.83 %
+     - 0.345
+     - 0.352
+   * - 6, 120 pF
+     - 6.92 V
+     - 6.92 V
+     - 0.49 %
+     - 1.21 %
+     - 0.300
+     - 0.302
+   * - 6, 96 pF
+     - 7.76 V
+     - 7.69 V
+     - 1.64 %
+     - 2.14 %
+     - 0.288
+     - 0.311
+   * - 6, 144 pF
+     - 6.35 V
+     - 6.38 V
+     - 0.11 %
+     - 0.25 %
+     - 0.312
+     - 0.297
 
-At code 2 the pulse is below the 4 V of a good pulse by design, so the fire measurement counts no good pulse there. The model reads 3.9 % low at code 2, where the delays of the drivers are a larger part of the 40 ns charge.
+The energy ratios are taken over each run's own load. At code 2 the pulse is below the 4 V of a good pulse by design, so the fire measurement counts no good pulse there. The model reads 3.2 % low at code 2, where the delays of the drivers are a larger part of the 40 ns charge. At code 4 the transistors' search ended 7.71 % off, close to the residual limit, which holds at code 6 only.
 
 .. figure:: peak_energy_code.png
 
@@ -533,42 +702,42 @@ At code 2 the pulse is below the 4 V of a good pulse by design, so the fire meas
 Logic
 -----
 
-The sequencer goes through the kit's stock OpenROAD flow (sky130hd) in the ``flow`` bench (``flow/run.py``, ``make flow``): synthesis with Yosys's slang front end, floorplan, placement, clock tree, timing repair after the tree at both corners and detailed routing. The SDC clocks ``clk`` at 50 MHz with a 5 % early and late derate, and times the output ``m1_rec``, which also comes from the register on the falling edge, as a half-cycle path. The asynchronous inputs meet synchronisers and are bounded only by a 5 ns maximum delay.
+The sequencer goes through the kit's stock OpenROAD flow (sky130hd) in the ``flow`` bench (``flow/run.py``, ``make flow``): synthesis with Yosys's slang front end, floorplan, placement, clock tree, timing repair after the tree at both corners and detailed routing. The SDC clocks ``clk`` at 50 MHz with a 5 % early and late derate, and times the outputs ``m1_rec`` and ``strobe``, which also come from registers on the falling edge, as half-cycle paths, and the comparator's decision as an input taken on the falling edge. The asynchronous inputs, the crossing among them, meet synchronisers or falling-edge first stages and are bounded only by a 5 ns maximum delay.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``flow`` bench, ``make signoff`` on 4e9ea65)
+   * - Figure (``flow`` bench, ``make signoff`` on 4c7d840)
      - Value
      - Limit
    * - standard cells, fill and tap cells left out
-     - 361
+     - 410
      - 
    * - cell area
-     - 3,392 um²
+     - 4,194 um²
      - 
    * - worst setup slack, slow corner (ss_100C_1v60)
-     - 2.199 ns
+     - 2.164 ns
      - 0
    * - worst setup slack, fast corner (ff_n40C_1v95)
-     - 3.956 ns
+     - 3.938 ns
      - 0
    * - worst hold slack, slow corner
-     - 0.202 ns
+     - 0.327 ns
      - 0
    * - worst hold slack, fast corner
-     - 0.094 ns
+     - 0.098 ns
      - 0
    * - detailed-route DRC violations
      - 0
      - 0
    * - energy a pulse at tt, estimate
-     - 115.6 pJ
+     - 169.6 pJ
      - 
 
 The energy is OpenSTA's power report on the routed netlist at the typical Liberty corner, with the activity of a gate-level simulation of four pulses at code 6 after calibration, 500 ns apart, times 500 ns. The flow extracts one nominal parasitic file and times both corners on it. It stops at the final report, so no GDS of the logic is written and no DRC of the logic's layout is run.
 
-The self-checking testbench (``tests/logic/tb_sequencer.sv``) checks the phase table at every clock and the search at codes 0 to 7, with a comparator that answers from the sign of the residual of a lossy LC model of each pulse, and a reset test fails on any unknown output (``logic`` bench, 0 failures and 0 unknown outputs).
+The self-checking testbench (``tests/logic/tb_sequencer.sv``) checks the phase table at every clock and the search at codes 0 to 7, with a behavioural ``zero_sense`` that reports each load's crossing 1.5 to 7.25 ns late (transfers of 9 to 12 clocks, and the limit with no report) and a comparator that answers from the sign of the residual of a lossy LC model of the transfer it was given, with the freewheel to the end of the transfer. It fires strobes 24 and 25 clocks apart at several clock phases and checks each against ``ready``. A reset test fails on any unknown output, ``period`` among them (``logic`` bench, 1,525,301 checks with 0 failures, and 0 unknown outputs).
 
 Layout
 ------
@@ -582,7 +751,7 @@ The switch core (M1 to M6, their drivers, the bootstrap and the floating latch) 
 Unmet
 -----
 
-Devices beyond their kit rating at ff_hot (row ``ratings``): 66. They are the eleven sky130_fd_sc_hd__buf_2 that stand in the simulations for the sequencer's drivers and its receiver of the comparator decision, six devices each. The specification's logic supply reaches 1.98 V, above the kit's 1.95 V for 1.8 V devices, and every one of these devices sees the whole rail while it is off. The sequencer's own cells share that supply. No device of the analog blocks is a 1.8 V device, and the count is 0 at tt and ss_cold. The three changes tried and their counts are in ``doc/design_notes.rst``. The row is met only with a logic supply held at or below 1.95 V.
+Devices beyond their kit rating at ff_hot (rows ``ratings`` and ``ratings_short``): 72. They are the twelve sky130_fd_sc_hd__buf_2 that stand in the simulations for the sequencer's drivers and its receivers of the comparator's decision and of the crossing, six devices each. The specification's logic supply reaches 1.98 V, above the kit's 1.95 V for 1.8 V devices, and every one of these devices sees the whole rail while it is off. The sequencer's own cells share that supply. No device of the analog blocks is a 1.8 V device, and the count is 0 at tt and ss_cold. The three changes tried and their counts are recorded in ``doc/records/``. The rows are met only with a logic supply held at or below 1.95 V.
 
 Known limits
 ------------

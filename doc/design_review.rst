@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the requirements and the plan alone, with hand calculations and short phase-by-phase models. Each finding below has its failing case, the fix that was taken into the design, and the test or run that covers it. Findings DR1 to DR11 come from that review. R1 and R2 are cases from a second reading of the plan, D1 and D2 were found while the first cut was built, and D3 and D4 in the first corner runs. RV1 to RV5 come from a review of the plan for the drawn core, the model and the flow, and D5 and D6 were found while the core was drawn and the blocks left the 1.8 V devices. Figures named "sign-off run on ce733ef" come from ``make signoff`` on that commit, with the switch core simulated from its extraction and the other blocks from their schematics.
+The plan was reviewed before any design work by reading the requirements and the plan alone, with hand calculations and short phase-by-phase models. Each finding below has its failing case, the fix that was taken into the design, and the test or run that covers it. Findings DR1 to DR11 come from that review. R1 and R2 are cases from a second reading of the plan, D1 and D2 were found while the first cut was built, and D3 and D4 in the first corner runs. RV1 to RV5 come from a review of the plan for the drawn core, the model and the flow, and D5 and D6 were found while the core was drawn and the blocks left the 1.8 V devices. BD1 and BD2 come from a reading of the built design with runs of loads outside the benches, RV6 to RV8 from a review of the plan of the transfer ended at the crossing, O1 and O2 are that reading's smaller observations, and D7 to D10 were found while the crossing, the return to zero and the damping were built. Figures named "sign-off run on 4c7d840" come from ``make signoff`` on that commit. Figures named "sign-off run on ce733ef" come from ``make signoff`` on that commit, with the switch core simulated from its extraction and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,58 @@ The plan was reviewed before any design work by reading the requirements and the
      - Magic's merged netlist writes a transistor as fingers with a multiplier, and the kit's models bin on the instance's width, so the extracted core leaked 42 times more and idled at 1.30 nA.
      - ``layout/pex.py`` groups each transistor's fingers as the schematic does and fails on any width or finger count that disagrees.
      - Row ``idle_current`` of ``signoff/switch_core.toml`` (0.300 nA at tt), ``tests/test_pex.py``.
+   * - BD1
+     - high
+     - After every release the ring of ``lin``'s own capacitance ended on M2's drain junction, ``lin`` below -0.3 V for about 70 ns a pulse at tt. At 96 pF ``lout`` and ``tx`` sat a diode below ground for about 16 ns a pulse with the bootstrap diode forward-biased, its anode at the battery about 5 um from the island's ring, a p-n-p-n path to ``lout``. At 144 pF and at +20 % inductance the 9-clock transfer ended with about 1.5 V on ``tx``, dumped through M3 and M4.
+     - The transfer ends at ``lout``'s own crossing: ``zero_sense`` turns M3 on in the battery domain and tells the sequencer, which starts the recycle at the next clock edge. M6 (about 160 ohm) damps ``lin`` to ground from the comparator's decision to the next charge. The boot well and the diode moved 45 um from the island's deep n-well and 24 to 38 um from M2, M3 and M5, behind a collector ring and a p+ ring, with an n+ tap ring all round the boot well.
+     - Rows ``below_ground`` and ``lin_beyond`` on ``fire`` and ``stress``, the same for each load of ``fire_load`` and for ``stress_short`` (21.6 uH), and ``m3_turn_on_low`` and ``m3_turn_on_high`` on each. In the sign-off run on 4c7d840: ``lout`` and ``tx`` never below -0.3 V on any load or corner, ``lin`` beyond a rail outside the read for at most 1.22 ns, and M3 turned on with ``lout`` between 0.16 and 0.29 V. The distances are in ``doc/design_notes.rst``.
+   * - BD2
+     - high
+     - On a transducer with a motional branch ``tx`` floated at 1 to 2 V between pulses, and the search settled on a poor trim (about 6 % residual).
+     - M5 (about 11 ohm) holds ``tx`` at ground in every phase but the transfer. It turns on with M3 at the crossing, while M4 still joins ``tx`` to ``lout``.
+     - ``fire_load_bvd``: a Butterworth-Van Dyke element of 100 pF clamped with 20 pF, 202.6 uH and 1061 ohm (2.5 MHz, mechanical Q of 3). In the sign-off run on 4c7d840: ``tx`` within 23.0 mV of ground between pulses and a residual of 3.22 % at worst. Row ``ron_m5`` of ``signoff/switch_core.toml`` (20 ohm).
+   * - RV6
+     - high
+     - A transfer ended at the crossing takes ten clocks at 120 pF, and a schedule that kept k clocks of recycle and sense after it pushed the next start from 24 to 25 clocks at code 6.
+     - The sense clock follows the recycle actually commanded (E + r + 1, with E the first clock after the transfer and r the whole clocks of recycle), and a strobe whose synchronised edge falls in the last settle clock is accepted.
+     - ``fire_fast`` and ``stress_fast`` (24 clocks, five good pulses at every corner in the sign-off run on 4c7d840), ``fire_load_96`` at 24 clocks. The sequencer testbench fires strobes 24 and 25 clocks apart over transfers of 9 to 12 clocks and the limit, and checks each against ``ready`` (3,190 and 3,213 accepted, 194 and 72 refused, 0 failures).
+   * - RV7
+     - high
+     - A damping resistor near half the ring impedance (1.4 kohm), closed after the strobe, would meet about 1 mA already flowing from ``lin`` into the inductor and hold ``lin`` near -1.2 V.
+     - M6 is about 160 ohm (161.5 to 166.5 ohm over the corners, row ``ron_m6``), closed by the comparator's own decision signal (``done``) so that it never loads ``lin`` before the strobe, and held by the end of the strobe window until the next charge. The current that it leaves at the next charge goes into the model, which starts each pulse from it.
+     - Rows ``lin_beyond`` on every fire and stress bench. The model bench carries the damping resistance and delay and the current carried into the calibrated pulse (0.81 mA at tt in the sign-off run on 4c7d840).
+   * - RV8
+     - high
+     - A short probe pulse for a missing transducer is not a good pulse on a real load, and one long enough for 144 pF would put 19 V on an open element.
+     - No probe pulse is fired. ``zero_sense`` arms at about 0.87 V (static, 0.86 to 0.89 V over the corners), below 1.0 V, so a code-2 pulse still ends at its crossing. The open-load check inside every transfer belongs to the protection of the next step.
+     - ``zero_sense`` bench (``zero_false_arm``, ``zero_threshold`` and its mismatch run), ``function_tt`` and ``function`` unchanged. The open-load case itself belongs to the protection of the next step and is not built.
+   * - O1
+     - medium
+     - The stress bench used 27 uH only, while 21.6 uH takes ``lout`` to about 9.5 V and ``boot`` to about 12.7 V.
+     - ``stress_short``: the stress run at 96 pF with the low-loss inductor at 21.6 uH.
+     - Rows ``vds_max_short`` (9.72 V at ff_hot), ``vgs_max_short``, ``ratings_short`` (open at ff_hot for the cause of ``ratings``) and the rails.
+   * - O2
+     - medium
+     - The cascode's source ``cs2`` reached 4.75 V at ff_hot, 0.79 V above its deep n-well at the battery, a junction that no netlist held.
+     - The deep n-wells of both cascodes are tied to ``boot``. The stress measurement holds each cascode's p-well against its deep n-well (rated 11 V, as diode_pw2nd_11v0) and every drawn well against the substrate, and reports the largest forward bias of those that are not on a pin.
+     - Rows ``well_forward`` and ``short_well_forward``: at most 0.08 V in the sign-off run on 4c7d840. ``tests/test_stress.py`` covers the junctions.
+   * - D7
+     - high
+     - The first damping switch was held by a latch of two NORs, which the operating point left at mid-rail, 173 uA from the battery in the idle run.
+     - An AOI of the decision, the strobe window and M4's keep drives M6 with no latch.
+     - Row ``idle_current`` of both configurations.
+   * - D8
+     - high
+     - With ``zero_sense`` a whole-pulser run took twice as long, and the sign-off of the pulser 42 min on 8 cores. ngspice spent 40 % of a run evaluating the kit's res_xhigh_po, whose body resistor is behavioural.
+     - Every leaf uses res_high_po at the same resistance, the decks print every 2 ns, the model bench runs its decks side by side and the circuit fault aims at the idle row.
+     - ``.ci/run`` prints its wall time.
+   * - D9
+     - high
+     - With res_high_po, which keeps its temperature coefficient, the strobe came 10.9 ns after the release at ss_cold, and the comparator resolved at the edge that ended the window. The search then read a long recycle as short and ended with 8.2 % residual.
+     - The window stays open half a clock past the sense clock, and the sequencer takes the answer on that falling edge.
+     - ``fire`` at ss_cold (1.50 % in the sign-off run on 4c7d840); the sequencer testbench checks the window and the decision edge at every clock.
+   * - D10
+     - medium
+     - Magic named M5's diffusion at ``tx`` its source, so the stress measurement held 8.9 V there to the source-body and gate-source ratings.
+     - The extraction's post step writes each transistor with the schematic's drain and source.
+     - ``tests/test_pex.py``, row ``vgs_max``.

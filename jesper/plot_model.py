@@ -36,7 +36,7 @@ def save(figure, path):
 def peak_energy_against_code(runs, doc):
     params = load_parameters(runs, "tt")
     model = [calibrated_pulse(params, code)[0] for code in CODES]
-    transistors = read_table(doc / "model_transistors.csv")
+    transistors = [row for row in read_table(doc / "model_transistors.csv") if row["load_pf"] == "120"]
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     left.plot(CODES, [pulse.peak_v for pulse in model], "-o", label="model")
     left.plot([int(row["code"]) for row in transistors], [float(row["peak_v"]) for row in transistors],
@@ -76,7 +76,7 @@ def search_converging(runs, doc):
         steps = searches[corner]
         axes.plot([step["pulse"] for step in steps], [step["residual_pct"] for step in steps], "-o",
                   color=COLOURS[corner], label=f"model {corner}")
-    fire_folder = Path(runs) / "fire" / "tt_code6"
+    fire_folder = Path(runs) / "fire" / "tt_code6_120pf"
     if (fire_folder / "fire.txt").exists():
         residuals = transistor_residuals(fire_folder)
         axes.plot(range(1, len(residuals) + 1), residuals, "s--", color="black", label="transistors tt")
@@ -91,10 +91,10 @@ def search_converging(runs, doc):
 def pulse_against_transistors(runs, doc):
     """The calibrated pulse at code 6 and tt, the model's over the transistors' fifth pulse."""
     params = load_parameters(runs, "tt")
-    _, _, trim = calibrated_pulse(params, 6)
-    model = run_pulse(params, 6, trim, keep_waves=True)
+    fifth_model, _, trim = calibrated_pulse(params, 6)
+    model = run_pulse(params, 6, trim, fifth_model.start_current, keep_waves=True)
 
-    record = read_wrdata(Path(runs) / "fire" / "tt_code6" / "fire.txt")
+    record = read_wrdata(Path(runs) / "fire" / "tt_code6_120pf" / "fire.txt")
     time = record.time
     vbat = float(np.median(record.get("vbat_pin")))
     fifth = crossings(time, record.get("fire"), 0.9, +1)[4]
