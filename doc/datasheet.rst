@@ -693,7 +693,7 @@ The same target fired five pulses on the transistors at tt (extracted core, ``do
      - 0.312
      - 0.297
 
-The energy ratios are taken over each run's own load. At code 2 the pulse is below the 4 V of a good pulse by design, so the fire measurement counts no good pulse there. The model reads 3.2 % low at code 2, where the delays of the drivers are a larger part of the 40 ns charge. At code 4 the transistors' search ended 7.71 % off, close to the residual limit, which holds at code 6 only.
+The energy ratios are taken over each run's own load. At code 2 the pulse is below the 4 V of a good pulse by design, so the fire measurement counts no good pulse there. The model reads 3.4 % low at code 2, where the delays of the drivers are a larger part of the 40 ns charge. At code 4 the transistors' search ended 7.71 % off, close to the residual limit, which holds at code 6 only.
 
 .. figure:: peak_energy_code.png
 
