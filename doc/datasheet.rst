@@ -495,7 +495,7 @@ Zero sense. ``zero_sense`` alone, in its own bench with ``lout`` falling through
      - 7.88 mV, -0.01 V
      - 50 mV, -0.05 V
 
-The same bench prints a delay from the threshold to ``zero_b`` of about 1.1 ns at 0.21 V/ns and 1.55 ns at 0.07 V/ns, a static arming level of 0.86 to 0.89 V, and a battery current of about 20 uA while enabled (from clock k-2 to E) and under a nanoampere while disabled.
+At tt the same run printed a delay from the threshold to ``zero_b`` of 1.08 ns at 0.21 V/ns and 1.63 ns at 0.07 V/ns, a static arming level of 0.88 V, a battery current of 20.2 uA while enabled (from clock k-2 to E) and 0.79 nA 700 ns after ``en`` falls.
 
 Energy of the logic. The sequencer draws nothing in the simulations above, because it runs as RTL. The flow's power report (OpenSTA on the routed netlist at the typical Liberty corner, with the activity of a gate-level simulation of pulses 25 clocks apart) estimates 169.6 pJ a pulse (``flow`` bench, same run), which would raise the energy at tt from 1.716 to 1.886 nJ, or from 0.299 to 0.328·C·Vpk². This is an estimate and no row holds it.
 
