@@ -87,7 +87,7 @@ Ports
      - ground and substrate
    * - ``lin``
      - inout
-     - -0.3 V to vbat + 0.7 V
+     - -0.3 V to vbat + 0.7 V, a junction drop below ground in search pulses
      - inductor input node
    * - ``lout``
      - inout
@@ -850,7 +850,7 @@ In a pulse with no whole clock of recycle, which only search pulses at codes 2 t
 
 The energy at code 2 is about 0.6·C·Vpk², because the drivers cost the same at every code while the pulse is small.
 
-The rows of the protection benches judge the span from the strobe of the pulse that meets the fault to the next fire. The search pulses before and after it leave ``lin`` beyond the battery for up to about 2.5 ns outside the 10 ns read in a too-short trial at 96 pF, as they do in the fire and stress runs, which judge only the calibrated pulse.
+The search pulses take ``lin`` beyond a rail outside the 10 ns read for longer than the calibrated pulse does. In a too-short trial ``lin`` is clamped above the battery by M1's body diode. In a too-long trial the recycle leaves current flowing toward ``lout`` at M1's release, and ``lin`` falls onto M2's drain junction, which carries that current into the substrate until M6 closes. At ss_cold either lasts several nanoseconds. The fire and stress rows judge only the calibrated pulse, and the protection rows only the span from the strobe of the pulse that meets the fault to the next fire, so no run of the project's gives a figure for the search pulses.
 
 A clock that stops for longer than the freewheel (about 30 us) and then runs again lets the sequencer finish the pulse it was in, from the clock where it stopped, with the inductor empty.
 

@@ -134,7 +134,7 @@ The switch core is drawn by one Magic script, `cells/switch_core/switch_core.tcl
 | `vbat` | supply | 3.24 to 3.96 V | battery |
 | `vdd` | supply | 1.62 to 1.98 V | logic |
 | `vss` | ground | 0 V | ground and substrate |
-| `lin` | inout | -0.3 V to vbat + 0.7 V | inductor input node |
+| `lin` | inout | -0.3 V to vbat + 0.7 V, a junction drop below ground in search pulses | inductor input node |
 | `lout` | inout | -0.3 to 9.5 V | inductor output node |
 | `tx` | output | -0.3 to 9.5 V | transducer |
 | `clk` | input | vdd | 50 MHz clock |
